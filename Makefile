@@ -1,0 +1,47 @@
+# shelf-ladder build, tests and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TT_BENCHES := function ac thd noise psrr idd
+CORNERS := tt slow_cold fast_hot
+
+.PHONY: all deps build test tt signoff crossings blocks clean
+
+all: build
+
+# Install the Python packages that the benches and tests import
+deps:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# Regenerate the tuning netlist and check it against the committed one
+build: deps
+	@mkdir -p build/cells
+	$(PYTHON) cells/gen_tune_gen.py build/cells/tune_gen.spice
+	@cmp -s build/cells/tune_gen.spice cells/tune_gen.spice || \
+	    { echo "cells/tune_gen.spice differs from its generator's output"; exit 1; }
+
+test: build
+	$(PYTHON) -m pytest -v tests
+
+# The filter at the typical corner, printing its figures
+tt: build
+	@for bench in $(TT_BENCHES); do \
+	    signoff sim signoff/shelf_ladder.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+# Every configuration, whole
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+# Block benches at every corner, outside sign-off
+blocks: build
+	$(PYTHON) -m shelf_ladder.blocks --corners $(CORNERS)
+
+# The crossings of the specification's ranges, once, outside sign-off
+crossings: build
+	$(PYTHON) -m shelf_ladder.blocks --crossings
+
+clean:
+	rm -rf build

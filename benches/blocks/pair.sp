@@ -1,0 +1,28 @@
+* MOS-C pair linearity
+.include header.spice
+.include design.spice
+.param va=1.4026 vb=1.27 peak=0.155
+.include params.spice
+
+* Gate lines at the default code, drains at vcm
+vga ga 0 {va}
+vgb gb 0 {vb}
+vcommon vcm 0 {vcm}
+vdrain_a pa 0 {vcm}
+vdrain_b pb 0 {vcm}
+vsignal s 0 dc {vcm} sin({vcm} {peak} 1meg)
+xpair s pa pb ga gb vcm mosc_pair
+
+.control
+set num_threads=1
+save v(s) i(vdrain_a) i(vdrain_b) @m.xpair.xa.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xpair.xa.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpair.xb.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xpair.xb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+
+* Sweep the signal terminal 0.2 V each side
+dc vsignal 0.3 0.7 0.002
+write pair_dc.raw v(s) i(vdrain_a) i(vdrain_b)
+
+* Drive it at the peak of the THD test
+tran 1n 3u 0 1n
+write pair_tran.raw v(s) i(vdrain_a) i(vdrain_b) @m.xpair.xa.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xpair.xa.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpair.xb.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xpair.xb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.endc
+.end

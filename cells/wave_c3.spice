@@ -1,0 +1,31 @@
+* Second shunt-capacitor section
+.subckt wave_c3 a1 y b1 ga gb vcm ib_y ib_b1 vdd vss
+
+* Integrator: y = a1 / (1 + s tau), tau = 1 / (2 w0)
+* Its a2 wave is zero, so it has no pair for a2 and its inputs balance
+* without a dummy.
+* A Miller capacitor of side 16 um keeps the loop through the integrating
+* capacitor below unity gain before the OTRA's second poles.
+xotra_y py ny y vcm ib_y vdd vss otra miller_side=16
+xpair_y_a1 a1 py ny ga gb vcm mosc_pair
+xpair_y_fb y ny py ga gb vcm mosc_pair
+* tau G less the transresistance capacitance of the OTRA, 0.62 pF; the
+* OTRA's own Miller capacitor carries the rest of tau G
+xcap_y y ny sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46
+xcap_y_bal py vcm sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46
+
+* Summer: b1 = y - a1
+xotra_b1 pb nb b1 vcm ib_b1 vdd vss otra
+xpair_b1_y y pb nb ga gb vcm mosc_pair
+xpair_b1_a1 a1 nb pb ga gb vcm mosc_pair
+xpair_b1_fb b1 nb pb ga gb vcm mosc_pair
+xpair_b1_dummy vcm pb nb ga gb vcm mosc_pair
+
+* Wire loads
+cwy y vss 20f
+cwb1 b1 vss 20f
+cwpy py vss 10f
+cwny ny vss 10f
+cwpb pb vss 10f
+cwnb nb vss 10f
+.ends wave_c3

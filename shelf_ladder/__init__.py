@@ -1,0 +1,1 @@
+"""Measurement and bench code for the shelf-ladder filter."""

@@ -1,0 +1,313 @@
+"""Sign-off benches of the shelf-ladder filter, run by signoff as command benches.
+
+Each bench runs ngspice in the folder that signoff gives, reads the raw
+files and prints its figures as name = value.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice, trim
+
+TARGET_HZ = 4e6
+DEFAULT_CODE = 18
+REFERENCE_HZ = 1e5
+STOP_HZ = 12e6
+THD_PEAK_V = 0.15
+RIPPLE_V = 0.02
+NOISE_BAND_HZ = (1e4, 8e6)
+SETTLED_WINDOWS_S = ((30e-6, 32e-6), (38e-6, 40e-6))
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def note(text):
+    print(f"# {text}", file=sys.stderr, flush=True)
+
+
+# Frequency response
+
+def response(run, code, temperature=None, from_source=False):
+    """Frequency and the gain from the vin pin, or from the 1 V source, at one code."""
+    extra = f".temp {temperature}\n" if temperature is not None else ""
+    run.run("ac.sp", spice.code_params(code), name=f"ac_code{code}" + (f"_{temperature}C" if extra else ""), extra=extra)
+    plot = run.raw("ac.raw", "ac")
+    frequency = np.real(plot["frequency"])
+    if from_source:
+        return frequency, plot["v(vout)"]
+    return frequency, plot["v(vout)"] / plot["v(vin)"]
+
+
+def corner_hz(run, code, temperature=None):
+    frequency, gain = response(run, code, temperature)
+    return measure.corner_frequency(frequency, gain, REFERENCE_HZ)
+
+
+def trimmed(run, temperature=None):
+    result = trim.search(lambda code: corner_hz(run, code, temperature), TARGET_HZ)
+    say("code", result.code)
+    if result.at_range_end:
+        note(f"trim search ends at the range end: code {result.code}, corner {result.corner_hz / 1e6:.3f} MHz")
+    return result
+
+
+def bench_ac(run, corner):
+    result = trimmed(run)
+    frequency, gain = response(run, result.code)
+    say("f3db_mhz", measure.corner_frequency(frequency, gain, REFERENCE_HZ) / 1e6)
+    passband = measure.gain_db(frequency, gain, REFERENCE_HZ)
+    say("gain_db", passband)
+    say("atten_db", passband - measure.gain_db(frequency, gain, STOP_HZ))
+    say("f3db_untrimmed_mhz", corner_hz(run, DEFAULT_CODE) / 1e6)
+
+
+def bench_drift(run, corner):
+    result = trimmed(run, temperature=27)
+    reference = result.corner_hz
+    say("cold_pct", 100.0 * (corner_hz(run, result.code, -40) / reference - 1.0))
+    say("hot_pct", 100.0 * (corner_hz(run, result.code, 85) / reference - 1.0))
+
+
+# Distortion and supply rejection
+
+def bench_thd(run, corner):
+    result = trimmed(run)
+    frequency, gain = response(run, result.code, from_source=True)
+    amplitude = THD_PEAK_V / abs(measure.value_at(frequency, gain, 1e6))
+    run.run("thd.sp", dict(spice.code_params(result.code), amplitude=f"{amplitude:.6g}"))
+    wave = run.raw("thd.raw", "tran")
+    output = wave["v(vout)"]
+    say("out_peak_mv", 1e3 * abs(measure.tone(wave["time"], output, 1e6, 3e-6, 8e-6)))
+    say("thd_dbc", measure.thd_dbc(wave["time"], output, 1e6, 3e-6, 8e-6))
+
+
+def bench_psrr(run, corner):
+    result = trimmed(run)
+    frequency, gain = response(run, result.code)
+    passband = abs(measure.value_at(frequency, gain, REFERENCE_HZ))
+    run.run("psrr.sp", spice.code_params(result.code))
+    wave = run.raw("psrr.raw", "tran")
+    ripple = abs(measure.tone(wave["time"], wave["v(vout)"], 1e6, 3e-6, 8e-6))
+    supply = abs(measure.tone(wave["time"], wave["v(vdd)"], 1e6, 3e-6, 8e-6))
+    if ripple == 0:
+        raise measure.MeasurementError("no ripple reached the output, which a real circuit cannot do")
+    say("psrr_db", float(measure.db(passband * supply / ripple)))
+
+
+def bench_noise(run, corner):
+    result = trimmed(run)
+    run.run("noise.sp", spice.code_params(result.code))
+    plot = run.raw("noise.raw", "noise")
+    frequency = np.real(plot["frequency"])
+    say("vn_uvrms", 1e6 * measure.integrated_noise(frequency, plot["onoise_spectrum"], *NOISE_BAND_HZ))
+
+
+# Power-up: idle current and offset
+
+def settled_mean(time, values, tolerance, what):
+    means = []
+    for start, stop in SETTLED_WINDOWS_S:
+        window = (time >= start) & (time <= stop)
+        if not np.any(window):
+            raise measure.MeasurementError(f"the run ends before {stop:g} s")
+        means.append(float(np.mean(values[window])))
+    if abs(means[1] - means[0]) > tolerance:
+        raise measure.MeasurementError(f"{what} has not settled: {means[0]:g} then {means[1]:g}")
+    return means[1]
+
+
+def power_up(run, code):
+    run.run("power_up.sp", dict(spice.code_params(code), tramp="1u"))
+    return run.raw("power_up.raw", "tran")
+
+
+def bench_idd(run, corner):
+    wave = power_up(run, DEFAULT_CODE)
+    current = -wave["i(vsupply)"]
+    say("idd_ma", 1e3 * settled_mean(wave["time"], current, 0.01 * np.max(np.abs(current)), "supply current"))
+
+
+def bench_offset(run, corner):
+    wave = power_up(run, DEFAULT_CODE)
+    offset = wave["v(vout)"] - wave["v(vcm)"]
+    say("vos_mv", 1e3 * settled_mean(wave["time"], offset, 50e-6, "output offset"))
+
+
+# Function from power-up
+
+def bench_function(run, corner):
+    result = trimmed(run)
+    run.run("function.sp", dict(spice.code_params(result.code), tramp="1u", tcode="1.5u"))
+    wave = run.raw("function.raw", "tran")
+    time = wave["time"]
+    margins = []
+    for start in (12e-6, 14e-6):
+        stop = start + 2e-6
+        gains = {}
+        for tone_hz in (1e6, 12e6):
+            output = measure.tone(time, wave["v(vout)"], tone_hz, start, stop)
+            source = measure.tone(time, wave["v(vin)"], tone_hz, start, stop)
+            gains[tone_hz] = float(measure.db(output / source))
+        passband_margin = 0.5 - abs(gains[1e6])
+        stop_margin = gains[1e6] - gains[12e6] - 24.0
+        margins.append(min(passband_margin, stop_margin))
+        note(f"window {start * 1e6:.0f} us: 1 MHz {gains[1e6]:+.3f} dB, 12 MHz {gains[12e6] - gains[1e6]:+.2f} dB")
+    if abs(margins[1] - margins[0]) > 0.05:
+        raise measure.MeasurementError(f"the response has not settled: margin {margins[0]:.3f} then {margins[1]:.3f} dB")
+    say("margin_db", min(margins))
+
+
+# Stability of every loop, broken in place
+
+PROBES = {
+    # name: (cell file, instance, output port, driver node, load node)
+    "c1_y": ("wave_c1", "xotra_y", "y", "xdut.xcore.xc1.y_drv", "xdut.xcore.y1"),
+    "c1_b2": ("wave_c1", "xotra_b2", "b2", "xdut.xcore.xc1.b2_drv", "xdut.xcore.b21"),
+    "l2_x": ("wave_l2", "xotra_x", "x", "xdut.xcore.xl2.x_drv", "xdut.xcore.x2"),
+    "l2_b1": ("wave_l2", "xotra_b1", "b1", "xdut.xcore.xl2.b1_drv", "xdut.xcore.b12"),
+    "l2_b2": ("wave_l2", "xotra_b2", "b2", "xdut.xcore.xl2.b2_drv", "xdut.xcore.b22"),
+    "c3_y": ("wave_c3", "xotra_y", "y", "xdut.xcore.xc3.y_drv", "xdut.y3"),
+    "c3_b1": ("wave_c3", "xotra_b1", "b1", "xdut.xcore.xc3.b1_drv", "xdut.xcore.b13"),
+}
+BUFFER_PROBE = ("shelf_ladder", "xbuffer", "vout", "vout", "xdut.buffer_fb")
+
+
+def probe_cells(folder):
+    """Write copies of the higher cells with a probe at every loop's break."""
+    texts = {cell: (spice.CELLS / f"{cell}.spice").read_text() for cell in spice.HIGHER_CELLS}
+    for name, (cell, instance, port, _, _) in PROBES.items():
+        pattern = re.compile(rf"^({instance}\s+\S+\s+\S+\s+){port}(\s)", re.M)
+        text, count = pattern.subn(rf"\g<1>{port}_drv\g<2>", texts[cell])
+        if count != 1:
+            raise spice.SimulationError(f"cannot find the output of {instance} in {cell}")
+        probe = (f"vinj_{name} {port} {port}_drv dc 0 ac {{av_{name}}}\n"
+                 f"iinj_{name} 0 {port}_drv dc 0 ac {{ai_{name}}}\n")
+        texts[cell] = text.replace(f".ends {cell}", probe + f".ends {cell}")
+    cell, instance, _, _, _ = BUFFER_PROBE
+    pattern = re.compile(rf"^({instance}\s+\S+\s+)vout(\s+vout\s)", re.M)
+    text, count = pattern.subn(r"\g<1>buffer_fb\g<2>", texts[cell])
+    if count != 1:
+        raise spice.SimulationError("cannot find the buffer's feedback in shelf_ladder")
+    probe = "vinj_buffer buffer_fb vout dc 0 ac {av_buffer}\niinj_buffer 0 vout dc 0 ac {ai_buffer}\n"
+    texts[cell] = text.replace(f".ends {cell}", probe + f".ends {cell}")
+
+    netlist = (folder / "design.spice").read_text().splitlines()[0]
+    lines = [netlist]
+    for cell, text in texts.items():
+        path = folder / f"probed_{cell}.spice"
+        path.write_text(text)
+        lines.append(f".include {path}")
+    (folder / "cells_probed.spice").write_text("\n".join(lines) + "\n")
+
+
+def probe_current(name):
+    if name == "buffer":
+        return "i(v.xdut.vinj_buffer)"
+    cell, _, _, _, _ = PROBES[name]
+    section = {"wave_c1": "xc1", "wave_l2": "xl2", "wave_c3": "xc3"}[cell]
+    return f"i(v.xdut.xcore.{section}.vinj_{name})"
+
+
+def loop_margins(run, code):
+    """Phase margin of each loop at one code, from double injection."""
+    names = list(PROBES) + ["buffer"]
+    params = dict(spice.code_params(code))
+    for name in names:
+        params[f"av_{name}"] = 0
+        params[f"ai_{name}"] = 0
+    run.run("stability.sp", params, name=f"stability_code{code}")
+    margins = {}
+    for name in names:
+        driver, load = (BUFFER_PROBE if name == "buffer" else PROBES[name])[3:]
+        voltage = run.raw(f"stab_v_{name}.raw", "ac")
+        current = run.raw(f"stab_i_{name}.raw", "ac")
+        frequency = np.real(voltage["frequency"])
+        voltage_loop = -voltage[f"v({driver})"] / voltage[f"v({load})"]
+        # current from the driver node into the load through the probe
+        into_load = -current[probe_current(name)]
+        current_loop = (1.0 - into_load) / into_load
+        margin, crossing = measure.phase_margin(frequency, measure.loop_gain(voltage_loop, current_loop))
+        margins[name] = (margin, crossing)
+        note(f"code {code} loop {name}: {margin:.1f} degrees at {crossing / 1e6:.1f} MHz")
+    return margins
+
+
+def bench_stability(run, corner):
+    result = trimmed(run)
+    probe_cells(run.folder)
+    worst_otra = []
+    for code in sorted({result.code, 0, trim.LAST_CODE}):
+        margins = loop_margins(run, code)
+        for name, (margin, _) in margins.items():
+            if code == result.code:
+                say(f"pm_{name}_deg", margin)
+        worst_otra.append(measure.worst([(f"{name} code {code}", margins[name][0]) for name in PROBES]))
+        if code == result.code:
+            say("buffer_pm_deg", margins["buffer"][0])
+    label, value = measure.worst(worst_otra)
+    note(f"least OTRA margin: {label}")
+    say("otra_pm_deg", value)
+
+
+# Start-up of the bias block
+
+def bench_startup(run, corner):
+    import os
+    tramp = os.environ.get("SIGNOFF_TRAMP")
+    if not tramp:
+        raise spice.SimulationError("the start-up bench needs SIGNOFF_TRAMP")
+    ramp = float(tramp)
+    log = run.run("startup.sp", {"tramp": tramp})
+    intended = run.raw("startup_op.raw")["i(vload0)"][0]
+    wave = run.raw("startup.raw", "tran")
+    current = wave["i(vload0)"]
+    if not 2e-6 < intended < 40e-6:
+        raise measure.MeasurementError(f"the intended bias current {intended * 1e6:.3g} uA is outside 2 to 40 uA")
+    final = current[-1]
+    if abs(final - intended) > 0.05 * intended:
+        raise measure.MeasurementError(
+            f"the bias settled at {final * 1e6:.3g} uA, not at its intended {intended * 1e6:.3g} uA")
+    say("intended_ua", intended * 1e6)
+    say("settle_us", 1e6 * measure.settle_time(wave["time"], current, ramp, 0.05))
+    if "i(vreference)" in wave:
+        say("vref_peak_ua", 1e6 * float(np.max(np.abs(wave["i(vreference)"]))))
+    del log
+
+
+BENCHES = {
+    "ac": bench_ac,
+    "drift": bench_drift,
+    "thd": bench_thd,
+    "psrr": bench_psrr,
+    "noise": bench_noise,
+    "idd": bench_idd,
+    "offset": bench_offset,
+    "function": bench_function,
+    "stability": bench_stability,
+    "startup": bench_startup,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    try:
+        corner = spice.corner_from_environment()
+        run = spice.RunFolder()
+        note(f"bench {args.bench} at {corner.name}, seed {corner.seed}, in {run.folder}")
+        BENCHES[args.bench](run, corner)
+    except (spice.SimulationError, measure.MeasurementError, KeyError, OSError) as error:
+        print(f"bench {args.bench} failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,153 @@
+"""Figures from simulated waveforms and responses."""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A waveform or response cannot give the asked figure."""
+
+
+def db(value):
+    return 20.0 * np.log10(np.abs(value))
+
+
+def _check_sweep(frequency, response):
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response)
+    if frequency.ndim != 1 or frequency.shape != response.shape:
+        raise MeasurementError("frequency and response differ in shape")
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency must rise through at least two points")
+    if not np.all(np.isfinite(response)):
+        raise MeasurementError("response holds values that are not finite")
+    return frequency, response
+
+
+def value_at(frequency, response, at):
+    """Complex response at one frequency, interpolated on a log axis."""
+    frequency, response = _check_sweep(np.real(frequency), response)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasurementError(f"{at:g} Hz lies outside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
+    axis = np.log(frequency)
+    magnitude = np.interp(np.log(at), axis, np.log(np.abs(response)))
+    phase = np.interp(np.log(at), axis, np.unwrap(np.angle(response)))
+    return np.exp(magnitude) * np.exp(1j * phase)
+
+
+def gain_db(frequency, response, at):
+    return float(db(value_at(frequency, response, at)))
+
+
+def corner_frequency(frequency, response, reference_hz, drop_db=3.0103):
+    """First frequency above the reference where the gain has fallen by drop_db."""
+    frequency, response = _check_sweep(np.real(frequency), response)
+    reference = gain_db(frequency, response, reference_hz)
+    level = db(response) - reference + drop_db
+    above = np.nonzero((frequency > reference_hz) & (level <= 0))[0]
+    if len(above) == 0:
+        raise MeasurementError(f"the gain never falls {drop_db:g} dB below its value at {reference_hz:g} Hz")
+    index = above[0]
+    if index == 0:
+        raise MeasurementError("the gain is already down at the start of the sweep")
+    low, high = level[index - 1], level[index]
+    fraction = low / (low - high)
+    log_corner = np.log(frequency[index - 1]) + fraction * (np.log(frequency[index]) - np.log(frequency[index - 1]))
+    return float(np.exp(log_corner))
+
+
+def resample(time, signal, start, stop, points):
+    """Signal on a uniform grid from start to stop (stop excluded)."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or len(time) < 2:
+        raise MeasurementError("time and signal differ in shape")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time runs backwards")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the waveform {time[0]:g} to {time[-1]:g} s")
+    grid = start + (stop - start) * np.arange(points) / points
+    return grid, np.interp(grid, time, signal)
+
+
+def tone(time, signal, frequency, start, stop, points=4096):
+    """Complex amplitude of one tone over a window of whole periods."""
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasurementError(f"the window holds {periods:g} periods of {frequency:g} Hz, not a whole number")
+    grid, values = resample(time, signal, start, stop, points)
+    values = values - np.mean(values)
+    return 2.0 * np.mean(values * np.exp(-2j * np.pi * frequency * grid))
+
+
+def thd_dbc(time, signal, fundamental, start, stop, harmonics=9, points=8192):
+    """Total harmonic distortion relative to the fundamental, harmonics 2 to harmonics."""
+    first = abs(tone(time, signal, fundamental, start, stop, points))
+    if first == 0:
+        raise MeasurementError("the fundamental is zero")
+    power = sum(abs(tone(time, signal, order * fundamental, start, stop, points)) ** 2 for order in range(2, harmonics + 1))
+    if power == 0:
+        return -400.0
+    return float(10.0 * np.log10(power) - 20.0 * np.log10(first))
+
+
+def loop_gain(voltage_loop, current_loop):
+    """Middlebrook's combination of the voltage- and current-injection loop gains."""
+    voltage_loop = np.asarray(voltage_loop)
+    current_loop = np.asarray(current_loop)
+    return (voltage_loop * current_loop - 1.0) / (voltage_loop + current_loop + 2.0)
+
+
+def phase_margin(frequency, loop):
+    """Phase margin in degrees at the first unity-gain crossing, and that frequency."""
+    frequency, loop = _check_sweep(np.real(frequency), loop)
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1.0:
+        raise MeasurementError("the loop gain is below one at the start of the sweep")
+    below = np.nonzero(magnitude <= 1.0)[0]
+    if len(below) == 0:
+        raise MeasurementError("the loop gain never falls to one within the sweep")
+    index = below[0]
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    # start the phase near zero, where a negative-feedback loop begins
+    phase = phase - 360.0 * np.round(phase[0] / 360.0)
+    low, high = np.log(magnitude[index - 1]), np.log(magnitude[index])
+    fraction = low / (low - high)
+    crossing = np.exp(np.log(frequency[index - 1]) + fraction * (np.log(frequency[index]) - np.log(frequency[index - 1])))
+    crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    return float(180.0 + crossing_phase), float(crossing)
+
+
+def integrated_noise(frequency, density, low, high):
+    """RMS of a noise density (V/rtHz) integrated from low to high."""
+    frequency, density = _check_sweep(np.real(frequency), np.abs(density))
+    if low < frequency[0] or high > frequency[-1]:
+        raise MeasurementError(f"band {low:g} to {high:g} Hz lies outside the sweep")
+    grid = np.exp(np.linspace(np.log(low), np.log(high), 2000))
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density ** 2)))
+    return float(np.sqrt(np.trapezoid(power, grid)))
+
+
+def settle_time(time, signal, start, tolerance):
+    """Time after start from which the signal stays within tolerance of its final value."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or len(time) < 2:
+        raise MeasurementError("time and signal differ in shape")
+    final = signal[-1]
+    outside = np.nonzero(np.abs(signal - final) > tolerance * abs(final))[0]
+    if len(outside) and outside[-1] == len(time) - 1:
+        raise MeasurementError("the signal is outside its band at the end of the run")
+    settled = time[outside[-1] + 1] if len(outside) else time[0]
+    return max(0.0, float(settled - start))
+
+
+def worst(results, lower_is_worse=True):
+    """The worst of several (label, value) results."""
+    results = list(results)
+    if not results:
+        raise MeasurementError("no results to choose from")
+    for label, value in results:
+        if not np.isfinite(value):
+            raise MeasurementError(f"result {label!r} is not finite")
+    chooser = min if lower_is_worse else max
+    return chooser(results, key=lambda item: item[1])
