@@ -23,11 +23,12 @@ build: deps
 test: build
 	$(PYTHON) -m pytest -v tests
 
-# The filter at the typical corner, printing its figures
+# The filter at the typical corner, printing its figures; a missed row
+# makes the exit status non-zero once every bench has run
 tt: build
-	@for bench in $(TT_BENCHES); do \
-	    signoff sim signoff/shelf_ladder.toml $$bench --corner tt --samples 0 || exit 1; \
-	done
+	@status=0; for bench in $(TT_BENCHES); do \
+	    signoff sim signoff/shelf_ladder.toml $$bench --corner tt --samples 0 || status=1; \
+	done; exit $$status
 
 # Every configuration, whole
 signoff: build

@@ -34,4 +34,8 @@ xzero first comp vss sky130_fd_pr__res_high_po w=1.41 l=22
 * current, which is 13.5 uA at fast_hot
 xcomp comp out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
+* Wire loads
+cwfirst first vss 5f
+cwout out vss 10f
+
 .ends out_buffer

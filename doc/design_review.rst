@@ -25,7 +25,8 @@ Findings of the first review
      - breaks thd
      - Vb is 1.27 V, from the fixed tap of the string, so Vdsat at slow_cold
        clears the swing. The pair alone gives -41.5 dBc (tt), -43.1 dBc
-       (slow_cold) and -39.4 dBc (fast_hot) at the default code.
+       (slow_cold and the ss, -40 C, cap-low crossing) and -39.4 dBc (fast_hot)
+       at the default code.
      - Pair bench (``make blocks``, block ``pair``); thd rows at every corner.
        The planted fault of pair bodies at vss is not built yet.
    * - DR-2

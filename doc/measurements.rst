@@ -78,7 +78,10 @@ block run.
      - 0.066
      - 0.188
 
-Twenty mismatch samples at tt give a conductance sigma of 0.60 %.
+At the ss, -40 C crossing with res and cap low the pair reads as at
+slow_cold, -43.1 dBc with 0.066 V of triode margin, since neither the
+passives nor the supply reach it. Twenty mismatch samples at tt give a
+conductance sigma of 0.60 %.
 
 OTRA in place
 -------------
@@ -134,6 +137,13 @@ At fast_hot the lvt PMOS threshold falls to about 0.27 V, and the
 single-transistor boosters of the mirror hold its drains at their own Vsg
 of 0.12 V. The mirror then runs in triode, which explains the fast_hot
 column and the gain row's -1.4 dB there.
+
+The transresistance capacitance sets much of the corner. The integrators'
+own capacitors are 0.62, 1.9 and 0.62 pF, against tau G of 2.5, 5.0 and
+2.5 pF at code 18 and tt. The OTRAs' Miller capacitors, larger in the
+integrators to keep their loops stable, and the delay of the summers carry
+the rest, so the corner moves with the OTRA's output stage gain as well as
+with the MIM capacitors. The model is to separate the two.
 
 Least Vds - Vdsat of the OTRA's devices over the THD swing, from the same
 run: the booster loads of the common-gate cascodes sit 0.16 V (tt) and

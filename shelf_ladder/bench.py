@@ -5,9 +5,9 @@ files and prints its figures as name = value.
 """
 
 import argparse
+import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -258,12 +258,11 @@ def bench_stability(run, corner):
 # Start-up of the bias block
 
 def bench_startup(run, corner):
-    import os
     tramp = os.environ.get("SIGNOFF_TRAMP")
     if not tramp:
         raise spice.SimulationError("the start-up bench needs SIGNOFF_TRAMP")
     ramp = float(tramp)
-    log = run.run("startup.sp", {"tramp": tramp})
+    run.run("startup.sp", {"tramp": tramp})
     intended = run.raw("startup_op.raw")["i(vload0)"][0]
     wave = run.raw("startup.raw", "tran")
     current = wave["i(vload0)"]
@@ -275,9 +274,7 @@ def bench_startup(run, corner):
             f"the bias settled at {final * 1e6:.3g} uA, not at its intended {intended * 1e6:.3g} uA")
     say("intended_ua", intended * 1e6)
     say("settle_us", 1e6 * measure.settle_time(wave["time"], current, ramp, 0.05))
-    if "i(vreference)" in wave:
-        say("vref_peak_ua", 1e6 * float(np.max(np.abs(wave["i(vreference)"]))))
-    del log
+    say("vref_peak_ua", 1e6 * float(np.max(np.abs(wave["i(vreference)"]))))
 
 
 BENCHES = {

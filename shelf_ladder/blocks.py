@@ -41,6 +41,7 @@ CROSSINGS = {
     "ss_passives_low": Condition("ss_passives_low", "ss", 1.8, 27, "low", "low"),
     "ss_hot_cap_high": Condition("ss_hot_cap_high", "ss", 1.8, 85, "high", "high"),
     "ff_cold_cap_low": Condition("ff_cold_cap_low", "ff", 1.8, -40, "low", "low"),
+    "ss_cold_cap_low": Condition("ss_cold_cap_low", "ss", 1.62, -40, "low", "low"),
 }
 
 
@@ -211,7 +212,7 @@ def printed(log, name):
 
 def block_out_buffer(condition):
     run = run_folder(condition, "out_buffer")
-    loop_log = run.run(spice.BENCHES / "blocks" / "out_buffer_loop.sp")
+    run.run(spice.BENCHES / "blocks" / "out_buffer_loop.sp")
     loop = run.raw("out_buffer_loop.raw", "ac")
     margin, crossing = measure.phase_margin(np.real(loop["frequency"]), loop["loop_gain"])
     say(condition, "buffer_pm_deg", margin, f"deg at {crossing / 1e6:.1f} MHz")
@@ -223,7 +224,6 @@ def block_out_buffer(condition):
         say(condition, f"buffer_{name}", float(printed(log, name)), "(printed by the deck)")
     say(condition, "buffer_least_vds_margin_v", float(printed(log, "least_vds_margin_v")),
         printed(log, "least_vds_margin_device"))
-    del loop_log
 
 
 def block_bias(condition):
