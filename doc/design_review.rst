@@ -150,6 +150,8 @@ Cases of the second review
      - supply_current row, listed in signoff/pending.
    * - 4
      - With the budgeted kappa, hot parts cannot be tuned to 4 MHz.
-     - Held. fast_hot already needs code 27 of 31.
-     - ``make crossings`` prints the code reached at ss 85 C with high
-       capacitance; listed in signoff/pending.
+     - Did not hold for this design. Its default code 18 puts dV at 0.133 V
+       rather than 0.16 V, and the slowest crossing, ss at 85 C with res and
+       cap high, trims to 4.0 MHz at code 29; ff at 85 C and 1.62 V takes
+       code 28. Two codes of range are left.
+     - ``make crossings`` prints the code reached at every crossing.

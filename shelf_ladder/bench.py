@@ -18,7 +18,6 @@ DEFAULT_CODE = 18
 REFERENCE_HZ = 1e5
 STOP_HZ = 12e6
 THD_PEAK_V = 0.15
-RIPPLE_V = 0.02
 NOISE_BAND_HZ = (1e4, 8e6)
 SETTLED_WINDOWS_S = ((30e-6, 32e-6), (38e-6, 40e-6))
 
@@ -129,8 +128,10 @@ def power_up(run, code):
 
 def bench_idd(run, corner):
     wave = power_up(run, DEFAULT_CODE)
-    current = -wave["i(vsupply)"]
-    say("idd_ma", 1e3 * settled_mean(wave["time"], current, 0.01 * np.max(np.abs(current)), "supply current"))
+    time, current = wave["time"], -wave["i(vsupply)"]
+    # hold the two windows to 1 % of the settled current
+    final = float(np.mean(current[time >= SETTLED_WINDOWS_S[-1][0]]))
+    say("idd_ma", 1e3 * settled_mean(time, current, 0.01 * abs(final), "supply current"))
 
 
 def bench_offset(run, corner):
