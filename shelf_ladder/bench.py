@@ -109,13 +109,16 @@ def bench_noise(run, corner):
 
 # Power-up: idle current and offset
 
-def settled_mean(time, values, tolerance, what):
+def settled_mean(time, values, tolerance, what, relative=False):
+    """Mean of the last window, once it agrees with the one before within tolerance."""
     means = []
     for start, stop in SETTLED_WINDOWS_S:
         window = (time >= start) & (time <= stop)
         if not np.any(window):
             raise measure.MeasurementError(f"the run ends before {stop:g} s")
         means.append(float(np.mean(values[window])))
+    if relative:
+        tolerance *= abs(means[1])
     if abs(means[1] - means[0]) > tolerance:
         raise measure.MeasurementError(f"{what} has not settled: {means[0]:g} then {means[1]:g}")
     return means[1]
@@ -128,10 +131,8 @@ def power_up(run, code):
 
 def bench_idd(run, corner):
     wave = power_up(run, DEFAULT_CODE)
-    time, current = wave["time"], -wave["i(vsupply)"]
-    # hold the two windows to 1 % of the settled current
-    final = float(np.mean(current[time >= SETTLED_WINDOWS_S[-1][0]]))
-    say("idd_ma", 1e3 * settled_mean(time, current, 0.01 * abs(final), "supply current"))
+    current = -wave["i(vsupply)"]
+    say("idd_ma", 1e3 * settled_mean(wave["time"], current, 0.01, "supply current", relative=True))
 
 
 def bench_offset(run, corner):

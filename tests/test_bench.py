@@ -44,3 +44,5 @@ def test_unsettled_power_up_fails():
     with pytest.raises(measure.MeasurementError):
         bench.settled_mean(time, rising, 1e-6, "supply current")
     assert bench.settled_mean(time, np.full_like(time, 2e-3), 1e-6, "supply current") == pytest.approx(2e-3)
+    with pytest.raises(measure.MeasurementError):
+        bench.settled_mean(time, rising, 0.01, "supply current", relative=True)
