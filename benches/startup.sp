@@ -17,7 +17,7 @@ xtune vref 0 0 0 0 0 ga gb vdd 0 tune_gen
 
 * Block and diode loads
 * nfet_01v8_lvt 6/2 sits at 0.60 V with 10 uA at tt
-xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vdd 0 bias
+xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 bias
 vload0 ib0 load0 0
 xload0 load0 load0 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xload1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -27,6 +27,7 @@ xload4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 
 xload5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xload6 ib6 ib6 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xload7 ib7 ib7 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xload8 ib8 ib8 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Tighten the tolerance. At the default the settled current jitters by 0.4 %
 * from step to step, which blurs the final value.

@@ -1,15 +1,15 @@
 * Constant-gm bias
-.subckt bias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vdd vss
+.subckt bias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss
 
 * PMOS mirror
-* 5 uA per branch in moderate inversion, Vdsat 0.14 V at tt
-xmp1 left pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmp2 right pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* cascodes, short L for headroom
-xmc1 ncas pcas left vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmc2 pgate pcas right vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 29 kOhm, 0.14 V at 5 uA, splits ff headroom between mirror and cascode
-xrb pgate pcas vss sky130_fd_pr__res_high_po w=0.69 l=60
+* 4.9 uA per branch at Vdsat 0.15 V (tt), L = 2 for output resistance and supply rejection
+xmp1 left pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp2 right pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* cascodes near weak inversion, Vdsat 0.07 V at tt and 0.10 V at fast_hot
+xmc1 ncas pcas left vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmc2 pgate pcas right vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* 22 kOhm, 0.11 V at 4.9 uA, splits the fast_hot headroom between mirror and cascode
+xrb pgate pcas vss sky130_fd_pr__res_high_po w=0.69 l=45
 
 * NMOS pair
 * The cascodes hold both pair drains near 0.2 V. Without them the right
@@ -44,27 +44,29 @@ xms3 pcas sense vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2
 
 * Outputs
 * twice the core mirror for 10 uA, cascodes as in the core
-xmo0 tap0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmco0 ib0 pcas tap0 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmo1 tap1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmco1 ib1 pcas tap1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmo2 tap2 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmco2 ib2 pcas tap2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmo3 tap3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmco3 ib3 pcas tap3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmo4 tap4 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmco4 ib4 pcas tap4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmo5 tap5 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmco5 ib5 pcas tap5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmo6 tap6 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmco6 ib6 pcas tap6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmo7 tap7 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmco7 ib7 pcas tap7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmo0 tap0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmco0 ib0 pcas tap0 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmo1 tap1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmco1 ib1 pcas tap1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmo2 tap2 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmco2 ib2 pcas tap2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmo3 tap3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmco3 ib3 pcas tap3 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmo4 tap4 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmco4 ib4 pcas tap4 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmo5 tap5 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmco5 ib5 pcas tap5 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmo6 tap6 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmco6 ib6 pcas tap6 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmo7 tap7 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmco7 ib7 pcas tap7 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmo8 tap8 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmco8 ib8 pcas tap8 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * Cascode gate bypass
 * Tie pcas to vdd at high frequency. Its load to ground otherwise drags pgate
 * off vdd through Rb and the core loop, 54 nA of ib ripple per 20 mV at 1 MHz.
-* 2 x 2.5 pF cut that to 20 nA
+* 2 x 2.5 pF cut that to 19 nA at tt
 xcp1 pcas vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcp2 pcas vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 

@@ -2,7 +2,7 @@
 .subckt shelf_ladder vin vout vcm vref code4 code3 code2 code1 code0 vdd vss
 
 * Bias and tuning
-xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vdd vss bias
+xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss bias
 xtune vref code4 code3 code2 code1 code0 ga gb vdd vss tune_gen
 
 * Filter

@@ -220,7 +220,7 @@ def block_out_buffer(condition):
     wave = run.raw("out_buffer.raw", "tran")
     start = wave["time"][0]
     say(condition, "buffer_thd_dbc", measure.thd_dbc(wave["time"], wave["v(out)"], 1e6, start, start + 10e-6))
-    for name in ("idd_ua", "gain_db", "psrr_db", "noise_uvrms"):
+    for name in ("ib_ua", "idd_ua", "offset_mv", "gain_db", "psrr_db", "noise_uvrms"):
         say(condition, f"buffer_{name}", float(printed(log, name)), "(printed by the deck)")
     say(condition, "buffer_least_vds_margin_v", float(printed(log, "least_vds_margin_v")),
         printed(log, "least_vds_margin_device"))
@@ -232,8 +232,17 @@ def block_bias(condition):
     for level in ("0v6", "1v0"):
         plot = run.raw(f"bias_op_{level}.raw")
         say(condition, f"bias_ib0_ua_at_{level}", 1e6 * abs(float(np.real(plot["i(vload0)"][0]))), "uA")
+        say(condition, f"bias_intended_ua_at_{level}", float(np.real(plot["intended_ua"][0])), "uA")
         say(condition, f"bias_supply_ua_at_{level}", -1e6 * float(np.real(plot["i(vdd)"][0])), "uA")
-    say(condition, "bias_least_vds_margin_v", float(printed(log, "least_vds_margin_v")), "(printed by the deck)")
+        say(condition, f"bias_own_supply_ua_at_{level}", float(np.real(plot["own_ua"][0])), "uA, outputs excluded")
+    # add the output or device that the deck names for each worst case
+    for name, figure in (("worst_output_error_pct", "bias_worst_output_error_pct"),
+                         ("least_vds_margin_v", "bias_least_vds_margin_v")):
+        where = re.search(rf"^\s*{name}\s*=\s*\S+\s*\((.*)\)", log, re.M)
+        say(condition, figure, float(printed(log, name)), f"({where.group(1)})" if where else "(printed by the deck)")
+    say(condition, "bias_core_gm_us", float(printed(log, "core_gm_us")), "uS (printed by the deck)")
+    say(condition, "bias_ripple_na", float(printed(log, "ib0_ripple_na_20mv_1mhz")), "nA at ib0 for 20 mV at 1 MHz")
+    say(condition, "bias_supply_gain_1khz_ua_per_v", float(printed(log, "supply_gain_ua_per_v_1khz")), "uA/V")
 
 
 def block_tune_gen(condition):

@@ -7,9 +7,22 @@
 .options sparse
 
 * Supplies and bias
+* Take ib from the bias block so that the buffer's currents follow it over the
+* corners. Its supply and ib pass through zero-volt sources, whose sum is its
+* quiescent current.
 vdd vdd 0 {vdd} ac 0
 vcm cm 0 {vcm}
-iib vdd ib 10u
+vbuffer_supply vdd vdd_buffer 0
+vbuffer_ib ib7 ib 0
+xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 bias
+vhold0 ib0 0 0.6
+vhold1 ib1 0 0.6
+vhold2 ib2 0 0.6
+vhold3 ib3 0 0.6
+vhold4 ib4 0 0.6
+vhold5 ib5 0 0.6
+vhold6 ib6 0 0.6
+vhold8 ib8 0 0.6
 
 * Source and load
 vsig sig 0 dc {vcm} ac 1 sin({vcm} 0.15 1meg)
@@ -18,14 +31,16 @@ rcm cm load 100
 rload out load 10k
 cload out load 2p
 
-xdut inp out out ib vdd 0 out_buffer
+xdut inp out out ib vdd_buffer 0 out_buffer
 
 .control
 set num_threads=1
 
 * Measure current and offset
 op
-let idd_ua = -i(vdd)*1e6
+let idd_ua = (i(vbuffer_supply) + i(vbuffer_ib))*1e6
+let ib_ua = i(vbuffer_ib)*1e6
+echo ib_ua = $&ib_ua
 let offset_mv = (v(out)-v(inp))*1e3
 echo idd_ua = $&idd_ua
 echo offset_mv = $&offset_mv
@@ -50,7 +65,7 @@ let noise_uvrms = onoise_total*1e6
 echo noise_uvrms = $&noise_uvrms
 
 * Save the drain margins of every transistor
-set ndevices = ( xbias_diode xbias_sink xload_diode xload xout_sink )
+set ndevices = ( xbias_diode_a xbias_diode_b xbias_diode_c xbias_diode_d xbias_sink xload_diode xload xout_sink )
 set pdevices = ( xbias_load xtail xin_neg xin_pos xout_source )
 foreach dev $ndevices
   save @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]

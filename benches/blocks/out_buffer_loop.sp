@@ -3,10 +3,18 @@
 .include design.spice
 .include params.spice
 
-* Supplies and bias
+* Supplies and bias, ib from the bias block
 vdd vdd 0 {vdd}
 vcm cm 0 {vcm}
-iib vdd ib 10u
+xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib ib8 vdd 0 bias
+vhold0 ib0 0 0.6
+vhold1 ib1 0 0.6
+vhold2 ib2 0 0.6
+vhold3 ib3 0 0.6
+vhold4 ib4 0 0.6
+vhold5 ib5 0 0.6
+vhold6 ib6 0 0.6
+vhold8 ib8 0 0.6
 
 * Source and load
 vsig sig 0 {vcm}
