@@ -11,9 +11,11 @@
 vsupply supply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 rsupply supply vdd 2
 
-* Reference rising with the supply, into the tuning string
+* Reference rising with the supply, into the tuning generator
+* The generator takes its bias from ib8 and holds its replica on vcm.
 vreference vref 0 dc {vref} pwl(0 0 {tramp} {vref})
-xtune vref 0 0 0 0 0 ga gb vdd 0 tune_gen
+vcommon vcm 0 dc {vcm}
+xtune vref vcm 0 0 0 0 0 ga gb ib8 vdd 0 tune_gen
 
 * Block and diode loads
 * nfet_01v8_lvt 6/2 sits at 0.60 V with 10 uA at tt

@@ -4,12 +4,13 @@ import pathlib
 import sys
 
 # String targets
-# 15 uA keeps the string under 20 uA with res low at -40 C.
-VREF = 1.5
-VB = 1.27
 STEP = 1.04
 CODES = 32
-STRING_CURRENT = 15e-6
+STRING_RESISTANCE = 72e3
+
+# Replica reference, as a fraction of vref - vcm
+REPLICA_DRAIN_FRACTION = 0.0702
+DIVIDER_RESISTANCE = 1e6
 
 # res_high_po model, body plus one contact head per finger
 BODY_SHEET = 325.0
@@ -21,8 +22,10 @@ GRID = 0.005
 # Resistor fingers
 STEP_WIDTH = 5.73
 STEP_TARGET_LENGTH = 8.0
-BOTTOM_WIDTH = 2.85
-BOTTOM_TARGET_LENGTH = 8.0
+DIVIDER_WIDTH = 0.69
+DIVIDER_TARGET_LENGTH = 20.0
+ISOLATION_WIDTH = 1.41
+ISOLATION_TARGET_LENGTH = 8.0
 
 # Transistors
 SWITCH_P = (8.0, 0.35)
@@ -30,13 +33,17 @@ SWITCH_N = (2.0, 0.15)
 INVERTER_P = (2.0, 0.35)
 INVERTER_N = (1.0, 0.15)
 
+# gb buffer compensation
+BUFFER_CC_SIDE = 35.0
+BUFFER_RZ = 40e3
+BUFFER_OUT = (2.0, 4.0)
+
 # Line isolation and decoupling
-ISOLATION_WIDTH = 1.41
-ISOLATION_TARGET_LENGTH = 8.0
-ISOLATION_GA = 12e3
-ISOLATION_GB = 5e3
+ISOLATION = 20e3
 DECAP_SIDE = 30.0
-DECAP_COUNT = 8
+DECAP_COUNT = 4
+GB_TRIM_SIDE = 34.0
+LINK_COUNT = 0
 MIM_AREA_CAP = 2e-15
 MIM_EDGE = 0.15
 
@@ -84,35 +91,139 @@ def resistor(name, top, bottom, width, length):
     return f"{name} {top} {bottom} vss {RES} w={width:g} l={length:.3f}"
 
 
+def mim(name, top, bottom, side):
+    return f"{name} {top} {bottom} {MIM} w={side:g} l={side:g}"
+
+
+def mim_value(side):
+    return MIM_AREA_CAP * (side + MIM_EDGE) ** 2
+
+
+def chain(prefix, nodes, width, length):
+    return [resistor(f"{prefix}{index}", nodes[index], nodes[index + 1], width, length)
+            for index in range(len(nodes) - 1)]
+
+
 def plan_string():
-    dv0 = (VREF - VB) / STEP ** CODES
-    unit = (STEP - 1) * dv0 / STRING_CURRENT
+    # segment k joins tap k to tap k + 1, and the top one joins tap 31 to vref
     segments = []
     for index in range(CODES):
-        target = unit * STEP ** index
-        fingers = max(1, round(finger_resistance(STEP_WIDTH, STEP_TARGET_LENGTH) / target))
-        segments.append((target, fingers, finger_length(STEP_WIDTH, target * fingers)))
-    offset = dv0 / STRING_CURRENT
-    bottom = VB / STRING_CURRENT
-    return (dv0, segments,
-            (offset,) + series_fingers(STEP_WIDTH, STEP_TARGET_LENGTH, offset),
-            (bottom,) + series_fingers(BOTTOM_WIDTH, BOTTOM_TARGET_LENGTH, bottom))
+        target = STRING_RESISTANCE * (STEP - 1) * STEP ** (index - CODES)
+        segments.append((target,) + series_fingers(STEP_WIDTH, STEP_TARGET_LENGTH, target))
+    offset = STRING_RESISTANCE * STEP ** -CODES
+    return segments, (offset,) + series_fingers(STEP_WIDTH, STEP_TARGET_LENGTH, offset)
 
 
-def check_string(segments, offset, bottom):
-    steps = [finger_resistance(STEP_WIDTH, length) / fingers for _, fingers, length in segments]
-    offset_value = finger_resistance(STEP_WIDTH, offset[2]) * offset[1]
-    bottom_value = finger_resistance(BOTTOM_WIDTH, bottom[2]) * bottom[1]
-    total = bottom_value + offset_value + sum(steps)
-    dv = [offset_value]
+def check_string(segments, offset):
+    steps = [finger_resistance(STEP_WIDTH, length) * fingers for _, fingers, length in segments]
+    below = [finger_resistance(STEP_WIDTH, offset[2]) * offset[1]]
     for value in steps[:-1]:
-        dv.append(dv[-1] + value)
-    ratios = [dv[k + 1] / dv[k] for k in range(CODES - 1)]
+        below.append(below[-1] + value)
+    total = below[-1] + steps[-1]
+    ratios = [below[k + 1] / below[k] for k in range(CODES - 1)]
     step_error = max(abs(steps[k] / segments[k][0] - 1) for k in range(CODES))
-    return VREF / total, ratios, step_error
+    return total, below[0] / total, below[-1] / total, ratios, step_error
+
+
+def plan_divider():
+    # vref to vx to vcm to vss; the vcm tap carries no current when vref - vcm is twice vcm
+    unit = finger_resistance(DIVIDER_WIDTH, DIVIDER_TARGET_LENGTH)
+    upper = round(DIVIDER_RESISTANCE * (1 - REPLICA_DRAIN_FRACTION) / unit)
+    upper_length = finger_length(DIVIDER_WIDTH, unit)
+    top = upper * finger_resistance(DIVIDER_WIDTH, upper_length)
+    middle_target = top * REPLICA_DRAIN_FRACTION / (1 - REPLICA_DRAIN_FRACTION)
+    middle_fingers = max(1, round(middle_target / unit))
+    middle_length = finger_length(DIVIDER_WIDTH, middle_target / middle_fingers)
+    middle = middle_fingers * finger_resistance(DIVIDER_WIDTH, middle_length)
+    bottom_fingers = round((top + middle) / 2 / unit)
+    bottom_length = finger_length(DIVIDER_WIDTH, (top + middle) / 2 / bottom_fingers)
+    return ((upper, upper_length), (middle_fingers, middle_length), (bottom_fingers, bottom_length),
+            middle / (top + middle))
+
+
+def bias_lines():
+    return ["* bias from the 10 uA input",
+            mos("xbias", "ib", "ib", "vss", "vss", NFET, (4.0, 2.0)),
+            "* 2.5 uA into the PMOS bias line",
+            mos("xbias_pline", "pbias", "ib", "vss", "vss", NFET, (1.0, 2.0)),
+            mos("xbias_pdiode", "pbias", "pbias", "vdd", "vdd", PFET_LVT, (2.0, 2.0))]
+
+
+def replica_lines(divider):
+    (upper, upper_length), (middle, middle_length), (bottom, bottom_length), fraction = divider
+    lines = ["* replica",
+             "* The bottom device has the pair's length, width bin, source and body, and sits in triode",
+             "* under a saturated twin. Holding its drain at a fixed fraction of vref - vcm above vcm",
+             "* fixes its overdrive to within a few mV at every corner, whatever the mobility.",
+             mos("xreplica", "rmid", "vrep", "vcm", "vcm", NFET_LVT, (7.0, 8.0)),
+             mos("xreplica_top", "vrep", "vrep", "rmid", "rmid", NFET_LVT, (7.0, 8.0)),
+             "* current source, Vdsat 0.17 V at 5 uA leaves room below vrep at 1.62 V",
+             mos("xrep_src", "vrep", "pg", "vdd", "vdd", PFET_LVT, (16.0, 4.0)),
+             mos("xrep_diode", "pg", "pg", "vdd", "vdd", PFET_LVT, (16.0, 4.0)),
+             "* The sink returns the replica current from vcm. Its twin sets the source current,",
+             "* so that vcm sees only their mismatch.",
+             mos("xrep_set", "pset", "ctl", "vss", "vss", NFET_LVT, (4.0, 4.0)),
+             mos("xrep_sink", "vcm", "ctl", "vss", "vss", NFET_LVT, (4.0, 4.0)),
+             "* cascode from vrep, which holds the twin's drain near vcm like the sink's",
+             mos("xrep_cas", "pg", "vrep", "pset", "pset", NFET_LVT, (2.0, 4.0)),
+             "* start-up",
+             "* Until the error amplifier takes over, ctl stays low and the detector holds 1 uA",
+             "* on pg. That is under the least replica current, so the loop always ends in control.",
+             mos("xstart_pull", "sdet", "pbias", "vdd", "vdd", PFET_LVT, (0.42, 2.0)),
+             mos("xstart_sense", "sdet", "ctl", "vss", "vss", NFET_LVT, (1.0, 1.0)),
+             mos("xstart", "pg", "sdet", "slim", "vss", NFET, (1.0, 1.0)),
+             mos("xstart_lim", "slim", "ib", "vss", "vss", NFET, (0.42, 2.0)),
+             "* drain reference",
+             f"* {fraction * 1e2:.2f} % of vref - vcm. The tap on vcm carries no current at 1.5 V and 0.5 V.",
+             ]
+    nodes = ["vref"] + [f"dtop{k}" for k in range(1, upper)] + ["vx"]
+    lines += chain("xrdtop", nodes, DIVIDER_WIDTH, upper_length)
+    nodes = ["vx"] + [f"dmid{k}" for k in range(1, middle)] + ["vcm"]
+    lines += chain("xrdmid", nodes, DIVIDER_WIDTH, middle_length)
+    nodes = ["vcm"] + [f"dbot{k}" for k in range(1, bottom)] + ["vss"]
+    lines += chain("xrdbot", nodes, DIVIDER_WIDTH, bottom_length)
+    lines += [mim("xcvx", "vx", "vss", 20.0),
+              "* error amplifier, PMOS input for the 0.57 V common mode",
+              mos("xerr_tail", "etail", "pbias", "vdd", "vdd", PFET_LVT, (2.0, 2.0)),
+              mos("xerr_ref", "eload", "vx", "etail", "etail", PFET_LVT, (4.0, 2.0)),
+              mos("xerr_sense", "ctl", "rmid", "etail", "etail", PFET_LVT, (4.0, 2.0)),
+              mos("xerr_load", "eload", "eload", "vss", "vss", NFET_LVT, (2.0, 4.0)),
+              mos("xerr_mirror", "ctl", "eload", "vss", "vss", NFET_LVT, (2.0, 4.0)),
+              "* dominant pole of the replica loop",
+              mim("xcctl", "ctl", "vss", 20.0)]
+    return lines
 
 
 def buffer_lines():
+    lines = ["* gb buffer",
+            "* NMOS input at vrep, 5 uA tail",
+            mos("xbuf_tail", "btail", "ib", "vss", "vss", NFET, (2.0, 2.0)),
+            mos("xbuf_fb", "bload", "gbbuf", "btail", "vss", NFET_LVT, (8.0, 4.0)),
+            mos("xbuf_in", "bout", "vrep", "btail", "vss", NFET_LVT, (8.0, 4.0)),
+            "* long loads, since the output sits 0.3 to 0.6 V below the diode",
+            mos("xbuf_load", "bload", "bload", "vdd", "vdd", PFET_LVT, (32.0, 8.0)),
+            mos("xbuf_mirror", "bout", "bload", "vdd", "vdd", PFET_LVT, (32.0, 8.0)),
+            "* The output device is a standard-threshold NMOS so that its gate sits near 1 V,",
+            "* where the input pair's drain stays in saturation. It sinks the string current.",
+            mos("xbuf_out", "gbbuf", "bout", "vss", "vss", NFET, BUFFER_OUT),
+            "* Miller compensation",
+            f"* {mim_value(BUFFER_CC_SIDE) * 1e12:.2f} pF, and {BUFFER_RZ / 1e3:g} kohm to put its zero "
+            "past the output pole",
+            mim("xbuf_cc", "bout", "bzero", BUFFER_CC_SIDE)]
+    fingers, length = series_fingers(ISOLATION_WIDTH, ISOLATION_TARGET_LENGTH, BUFFER_RZ)
+    nodes = ["bzero"] + [f"bzero{k}" for k in range(1, fingers)] + ["gbbuf"]
+    lines += chain("xbuf_rz", nodes, ISOLATION_WIDTH, length)
+    return lines + [
+            "* pre-charge",
+            "* 30 uA from vdd lifts gbbuf to about vref - 0.6 V at power-up, and the string does",
+            "* the rest. Both gates must be high, so gbbuf can never be driven above a vref",
+            "* that is late, nor can vref feed vdd when vdd is late.",
+            mos("xpre_src", "pre1", "pbias", "vdd", "vdd", PFET_LVT, (24.0, 2.0)),
+            mos("xpre_vdd", "pre1", "vdd", "pre2", "vss", NFET_LVT, (8.0, 1.0)),
+            mos("xpre_vref", "pre2", "vref", "gbbuf", "vss", NFET_LVT, (8.0, 1.0))]
+
+
+def code_buffer_lines():
     lines = ["* code buffers",
              f"* inverters {INVERTER_P[0]:g}/{INVERTER_P[1]:g} and {INVERTER_N[0]:g}/{INVERTER_N[1]:g}: "
              "edges of a few ns into 32 switch gates"]
@@ -124,44 +235,25 @@ def buffer_lines():
     return lines
 
 
-def string_lines(segments, offset, bottom):
-    lines = ["* resistor string",
-             "* Every finger is cut near 8 um long, with fingers in parallel where a step needs it. "
-             "The contact heads then take the same share of each step, and the ratios hold over corners."]
+def string_lines(segments, offset, prefix, top, bottom):
+    lines = []
 
     # Write the top segment and the 4% steps
     for index in reversed(range(CODES)):
         target, fingers, length = segments[index]
-        upper = "vref" if index == CODES - 1 else f"tap{index + 1}"
+        upper = top if index == CODES - 1 else f"{prefix}tap{index + 1}"
         what = "top segment" if index == CODES - 1 else f"step {index} to {index + 1}"
-        plural = "finger" if fingers == 1 else "fingers in parallel"
+        plural = "finger" if fingers == 1 else "fingers in series"
         lines.append(f"* {what}: {target:.1f} ohm as {fingers} {plural}")
-        for finger in range(fingers):
-            lines.append(resistor(f"xrs{index}_{finger}", upper, f"tap{index}", STEP_WIDTH, length))
+        nodes = [upper] + [f"{prefix}s{index}_{k}" for k in range(1, fingers)] + [f"{prefix}tap{index}"]
+        lines += chain(f"xr{prefix}s{index}_", nodes, STEP_WIDTH, length)
 
-    # Write the offset from gb to code 0
+    # Write the offset from the bottom to code 0
     target, fingers, length = offset
     lines.append(f"* dV0 offset: {target:.0f} ohm as {fingers} fingers in series, cut like the steps")
-    nodes = ["tap0"] + [f"off{k}" for k in range(1, fingers)] + ["tapb"]
-    for finger in range(fingers):
-        lines.append(resistor(f"xro{finger}", nodes[finger], nodes[finger + 1], STEP_WIDTH, length))
-
-    # Write the bottom from gb to vss
-    target, fingers, length = bottom
-    lines.append(f"* bottom: {target / 1e3:.2f} kohm as {fingers} fingers in series, near 8 um for a like "
-                 f"head share, {BOTTOM_WIDTH:g} um wide so that the poly width bias moves Vb under 0.2%")
-    nodes = ["tapb"] + [f"bot{k}" for k in range(1, fingers)] + ["vss"]
-    for finger in range(fingers):
-        lines.append(resistor(f"xrb{finger}", nodes[finger], nodes[finger + 1], BOTTOM_WIDTH, length))
+    nodes = [f"{prefix}tap0"] + [f"{prefix}off{k}" for k in range(1, fingers)] + [bottom]
+    lines += chain(f"xr{prefix}o", nodes, STEP_WIDTH, length)
     return lines
-
-
-def tree_node(level, index):
-    if level == 0:
-        return f"tap{index}"
-    if level == 5:
-        return "gasel"
-    return f"t{level}_{index}"
 
 
 def gate(name, left, right, pgate, ngate):
@@ -169,54 +261,63 @@ def gate(name, left, right, pgate, ngate):
             mos(f"xn{name}", left, ngate, right, "vss", NFET_LVT, SWITCH_N)]
 
 
-def tree_lines():
-    lines = ["* selection tree",
-             f"* PMOS {SWITCH_P[0]:g}/{SWITCH_P[1]:g}: about 0.9 kohm at 1.34 V with vdd 1.62 V, ss cold",
-             f"* NMOS {SWITCH_N[0]:g}/{SWITCH_N[1]:g} kept small because it conducts little at 1.3 to 1.5 V",
-             "* The PMOS n-wells sit at vref rather than vdd. "
-             "A tap diffusion then never forward-biases when vref comes up before vdd."]
+def tree_lines(prefix, output):
+    lines = []
     for level in range(5):
         for index in range(2 ** (4 - level)):
-            out = tree_node(level + 1, index)
-            low = tree_node(level, 2 * index)
-            high = tree_node(level, 2 * index + 1)
-            lines += gate(f"{level}_{2 * index}", low, out, f"sel{level}", f"sel{level}_b")
-            lines += gate(f"{level}_{2 * index + 1}", high, out, f"sel{level}_b", f"sel{level}")
+            names = [f"{prefix}tap{index}" if level == 0 else f"{prefix}t{level}_{index}" for index in
+                     (2 * index, 2 * index + 1)]
+            out = output if level == 4 else f"{prefix}t{level + 1}_{index}"
+            lines += gate(f"{prefix}{level}_{2 * index}", names[0], out, f"sel{level}", f"sel{level}_b")
+            lines += gate(f"{prefix}{level}_{2 * index + 1}", names[1], out, f"sel{level}_b", f"sel{level}")
     return lines
 
 
-def chain_lines():
-    lines = ["* gb chain",
-             "* five always-on gates of the tree's size, for the same switch resistance as the ga path"]
-    nodes = ["tapb", "gb1", "gb2", "gb3", "gb4", "gbsel"]
-    for stage in range(5):
-        lines += gate(f"b{stage}", nodes[stage], nodes[stage + 1], "vss", "vdd")
-    return lines
+def ga_lines(segments, offset):
+    return (["* resistor string",
+             "* Every finger is cut near 8 um long, with fingers in series where a step needs it. "
+             "The contact heads then take a like share of each step, and the ratios hold over corners."]
+            + string_lines(segments, offset, "", "vref", "gbbuf")
+            + ["* selection tree",
+               f"* PMOS {SWITCH_P[0]:g}/{SWITCH_P[1]:g}: about 0.9 kohm at 1.34 V with vdd 1.62 V, ss cold",
+               f"* NMOS {SWITCH_N[0]:g}/{SWITCH_N[1]:g} kept small because it conducts little at 1.1 to 1.5 V",
+               "* The PMOS n-wells sit at vref rather than vdd. A tap diffusion then never forward-biases "
+               "when vref comes up before vdd, and the pre-charge keeps every tap below a late vref."]
+            + tree_lines("", "gasel"))
+
+
+def twin_lines(segments, offset):
+    return (["* twin string and tree",
+             "* gb leaves through a copy of the string and tree with both ends on gbbuf. It carries no",
+             "* current, and at every code it shows the line the source resistance that the ga tap",
+             "* shows its own, so the signal coupled from the filter gates lands alike on both lines."]
+            + string_lines(segments, offset, "b", "gbbuf", "gbbuf")
+            + tree_lines("b", "gbsel"))
 
 
 def isolation_lines():
-    lines = ["* line isolation",
-             "* A fixed series resistance dominates both lines, so that the signal coupled from the filter "
-             "gates lands alike on ga and gb at every code. gb gets 7 kohm less because its tap already "
-             "sees about 13 kohm against 0.6 to 10 kohm at the ga taps."]
-    for line, target in (("ga", ISOLATION_GA), ("gb", ISOLATION_GB)):
-        fingers, length = series_fingers(ISOLATION_WIDTH, ISOLATION_TARGET_LENGTH, target)
-        lines.append(f"* {line}: {target / 1e3:g} kohm as {fingers} fingers in series")
+    lines = ["* line isolation"]
+    for line in ("ga", "gb"):
+        fingers, length = series_fingers(ISOLATION_WIDTH, ISOLATION_TARGET_LENGTH, ISOLATION)
+        lines.append(f"* {line}: {ISOLATION / 1e3:g} kohm as {fingers} fingers in series")
         nodes = [f"{line}sel"] + [f"{line}iso{k}" for k in range(1, fingers)] + [line]
-        for finger in range(fingers):
-            lines.append(resistor(f"xri{line}{finger}", nodes[finger], nodes[finger + 1],
-                                  ISOLATION_WIDTH, length))
+        lines += chain(f"xri{line}", nodes, ISOLATION_WIDTH, length)
     return lines
 
 
 def decap_lines():
-    total = DECAP_COUNT * MIM_AREA_CAP * (DECAP_SIDE + MIM_EDGE) ** 2
+    total = DECAP_COUNT * mim_value(DECAP_SIDE)
     lines = ["* decoupling",
              f"* {DECAP_COUNT} squares of {DECAP_SIDE:g} um per line, {total * 1e12:.1f} pF beside "
-             "the filter gates: code 31 to 0 settles in about 8 us at ss cold"]
+             "the 47 pF of filter gates"]
     for line in ("ga", "gb"):
         for index in range(DECAP_COUNT):
-            lines.append(f"xc{line}{index} {line} vss {MIM} w={DECAP_SIDE:g} l={DECAP_SIDE:g}")
+            lines.append(mim(f"xc{line}{index}", line, "vss", DECAP_SIDE))
+    lines += [f"* The a devices sit deeper in inversion than the b devices and carry 1.5 to 3 pF more "
+              f"gate capacitance, so gb gets {mim_value(GB_TRIM_SIDE) * 1e12:.1f} pF more.",
+              mim("xcgb_trim", "gb", "vss", GB_TRIM_SIDE)]
+    for index in range(LINK_COUNT):
+        lines.append(mim(f"xclink{index}", "ga", "gb", DECAP_SIDE))
     return lines
 
 
@@ -227,20 +328,22 @@ def wire_lines():
 
 # Plan the string
 print("planning the resistor string")
-dv0, segments, offset, bottom = plan_string()
-current, ratios, step_error = check_string(segments, offset, bottom)
-print(f"dV0 = {dv0 * 1e3:.3f} mV, dV(31) = {dv0 * STEP ** 31 * 1e3:.2f} mV")
-print(f"string current = {current * 1e6:.2f} uA at the nominal sheet resistance")
+segments, offset = plan_string()
+total, r_first, r_last, ratios, step_error = check_string(segments, offset)
+print(f"string {total / 1e3:.2f} kohm, taps from {r_first:.4f} to {r_last:.4f} of vref - Vb")
 print(f"step ratio from {min(ratios):.5f} to {max(ratios):.5f}")
 print(f"largest step segment error from the grid = {step_error * 100:.3f} %")
+divider = plan_divider()
+print(f"replica drain at {divider[3] * 1e2:.3f} % of vref - vcm")
 
 # Assemble the netlist
-print("writing the netlist")
+print("writing the generated netlist")
 body = ["* Tuning voltage generator",
         "* Generated by cells/gen_tune_gen.py",
-        ".subckt tune_gen vref code4 code3 code2 code1 code0 ga gb vdd vss"]
-for part in (buffer_lines(), string_lines(segments, offset, bottom), tree_lines(),
-             chain_lines(), isolation_lines(), decap_lines(), wire_lines()):
+        ".subckt tune_gen vref vcm code4 code3 code2 code1 code0 ga gb ib vdd vss"]
+for part in (bias_lines(), replica_lines(divider), buffer_lines(), code_buffer_lines(),
+             ga_lines(segments, offset), twin_lines(segments, offset), isolation_lines(),
+             decap_lines(), wire_lines()):
     body += part
 body.append(".ends tune_gen")
 OUTPUT.write_text("\n".join(body) + "\n")

@@ -3,7 +3,7 @@
 
 * Bias and tuning
 xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vdd vss bias
-xtune vref code4 code3 code2 code1 code0 ga gb vdd vss tune_gen
+xtune vref vcm code4 code3 code2 code1 code0 ga gb ib8 vdd vss tune_gen
 
 * Filter
 xcore vin y3 ga gb vcm ib0 ib1 ib2 ib3 ib4 ib5 ib6 vdd vss wave_core

@@ -45,6 +45,24 @@ CROSSINGS = {
 }
 
 
+PAIR_CROSSINGS = {
+    "tt_27": Condition("tt_27", "tt", 1.8, 27),
+    "ss_cold": Condition("ss_cold", "ss", 1.8, -40),
+    "ff_hot": Condition("ff_hot", "ff", 1.8, 85),
+    "ss_hot": Condition("ss_hot", "ss", 1.8, 85),
+    "ff_cold": Condition("ff_cold", "ff", 1.8, -40),
+}
+
+# Pair design point: Vb - vcm - Vt of the b device, nominal G, THD swing
+VCM = 0.5
+PAIR_VT_TT = 0.427
+VOV_B = 0.231
+PAIR_G = 200e-6
+PAIR_K_GUESS = 9.8e-4
+PAIR_PEAK = 0.155
+TT_CODE = 19
+
+
 def header_text(condition, seed=1, mismatch=False):
     """A model header for one condition, in the form of signoff's."""
     res, cap = condition.res, condition.cap
@@ -93,10 +111,9 @@ def say(condition, name, value, unit=""):
 # Pair linearity and matching
 
 def gate_voltages(code=bench.DEFAULT_CODE, vref=1.5):
-    """Nominal gate-line voltages of the tuning string at one code."""
-    vb = 1.27 * vref / 1.5
-    dv0 = 0.23 / 1.04 ** 32
-    return vb + dv0 * 1.04 ** code, vb
+    """Nominal gate-line voltages of the tuning generator at one code (tt, 27 C)."""
+    vb = VCM + PAIR_VT_TT + VOV_B
+    return vb + (vref - vb) * 1.04 ** (code - 32), vb
 
 
 def saturation_margins(plot, triode=False):
@@ -115,41 +132,96 @@ def saturation_margins(plot, triode=False):
     return margins
 
 
-def block_pair(condition):
-    run = run_folder(condition, "pair")
-    va, vb = gate_voltages()
-    run.run(spice.BENCHES / "blocks" / "pair.sp", {"va": va, "vb": vb, "peak": 0.155})
+def pair_run(run, vb, dv):
+    """G, kappa, the b device's threshold and the difference-current wave at one bias."""
+    run.run(spice.BENCHES / "blocks" / "pair.sp", {"va": vb + dv, "vb": vb, "peak": PAIR_PEAK})
     sweep = run.raw("pair_dc.raw", "dc")
-    signal = sweep["v(s)"] - 0.5
+    signal = sweep["v(s)"] - VCM
     # the drain sources take the pair's currents in at their + terminals
     difference = sweep["i(vdrain_a)"] - sweep["i(vdrain_b)"]
     common = sweep["i(vdrain_a)"] + sweep["i(vdrain_b)"]
     conductance = np.gradient(difference, signal)
     centre = np.argmin(np.abs(signal))
-    say(condition, "pair_g_us", 1e6 * conductance[centre], "uS")
-    say(condition, "pair_kappa", np.gradient(common, signal)[centre] / conductance[centre])
-    for edge in (-0.155, 0.155):
-        index = np.argmin(np.abs(signal - edge))
-        say(condition, f"pair_g_change_at_{edge * 1e3:+.0f}mv", 100 * (conductance[index] / conductance[centre] - 1), "%")
-    wave = run.raw("pair_tran.raw", "tran")
+    threshold = float(np.real(run.raw("pair_op.raw")["vt_b"][0]))
+    return {"g": abs(float(conductance[centre])),
+            "kappa": abs(float(np.gradient(common, signal)[centre] / conductance[centre])),
+            "vt": threshold, "signal": signal, "conductance": conductance,
+            "wave": run.raw("pair_tran.raw", "tran")}
+
+
+def pair_at_nominal_g(run, vov):
+    """Set dV for the nominal conductance with Vb at vcm + Vt + vov; return the last run."""
+    vt = pair_run(run, VCM + 0.45 + vov, 0.2)["vt"]
+    vb = VCM + vt + vov
+    dv = PAIR_G / PAIR_K_GUESS
+    for _ in range(8):
+        result = pair_run(run, vb, dv)
+        error = result["g"] / PAIR_G - 1
+        if abs(error) < 1e-4:
+            break
+        dv /= 1 + error
+    else:
+        raise measure.MeasurementError(f"dV for {PAIR_G * 1e6:g} uS did not converge at Vov_b {vov:g} V")
+    result.update(vb=vb, dv=dv)
+    return result
+
+
+def harmonics(wave):
+    """Fundamental and harmonics 2 and 3 of the difference current over whole periods."""
+    time = wave["time"]
     current = wave["i(vdrain_a)"] - wave["i(vdrain_b)"]
-    say(condition, "pair_thd_dbc", measure.thd_dbc(wave["time"], current, 1e6, 1e-6, 3e-6))
-    margins = saturation_margins(wave, triode=True)
+    tones = [measure.tone(time, current, order * 1e6, 1e-6, 3e-6) for order in (1, 2, 3)]
+    return tones, measure.thd_dbc(time, current, 1e6, 1e-6, 3e-6)
+
+
+def block_pair(condition):
+    run = run_folder(condition, "pair")
+
+    # Measure at the design Vov_b
+    result = pair_at_nominal_g(run, VOV_B)
+    tones, thd = harmonics(result["wave"])
+    say(condition, "pair_vt_v", result["vt"], "V, body at source")
+    say(condition, "pair_vb_v", result["vb"], f"V at Vov_b {VOV_B:g} V")
+    say(condition, "pair_dv_v", result["dv"], f"V for {PAIR_G * 1e6:g} uS")
+    say(condition, "pair_g_us", 1e6 * result["g"], "uS")
+    say(condition, "pair_kappa", result["kappa"])
+    say(condition, "pair_thd_dbc", thd)
+    say(condition, "pair_hd2_dbc", float(measure.db(tones[1] / tones[0])))
+    say(condition, "pair_hd3_dbc", float(measure.db(tones[2] / tones[0])))
+    for edge in (-PAIR_PEAK, PAIR_PEAK):
+        index = np.argmin(np.abs(result["signal"] - edge))
+        centre = np.argmin(np.abs(result["signal"]))
+        change = 100 * (result["conductance"][index] / result["conductance"][centre] - 1)
+        say(condition, f"pair_g_change_at_{edge * 1e3:+.0f}mv", change, "%")
+    margins = saturation_margins(result["wave"], triode=True)
     device, margin = min(margins.items(), key=lambda item: item[1])
     say(condition, "pair_least_triode_margin_v", margin, f"V ({device})")
 
+    # Find the HD2 null on a coarse grid, then fit |HD2|^2, a parabola in Vov_b near its null
+    grid = np.round(np.arange(0.16, 0.3001, 0.01), 3)
+    power = []
+    for vov in grid:
+        tones, _ = harmonics(pair_at_nominal_g(run, vov)["wave"])
+        power.append(abs(tones[1] / tones[0]) ** 2)
+        print(f"  Vov_b {vov:.2f} V: HD2 {10 * np.log10(power[-1]):.1f} dBc", file=sys.stderr, flush=True)
+    least = int(np.argmin(power))
+    if least in (0, len(grid) - 1):
+        raise measure.MeasurementError(f"the HD2 null lies outside Vov_b {grid[0]:g} to {grid[-1]:g} V")
+    curve = np.polyfit(grid[least - 1:least + 2], power[least - 1:least + 2], 2)
+    null = -curve[1] / (2 * curve[0])
+    say(condition, "pair_hd2_null_vov_v", null, "V")
+    tones, _ = harmonics(pair_at_nominal_g(run, null)["wave"])
+    say(condition, "pair_hd2_at_null_dbc", float(measure.db(tones[1] / tones[0])))
+
 
 def block_pair_mismatch(condition, samples=20):
-    va, vb = gate_voltages()
+    va, vb = gate_voltages(TT_CODE)
     values = []
     for seed in range(1, samples + 1):
         run = run_folder(condition, "pair", seed, mismatch=True)
-        run.run(spice.BENCHES / "blocks" / "pair.sp", {"va": va, "vb": vb, "peak": 0.155})
-        sweep = run.raw("pair_dc.raw", "dc")
-        signal = sweep["v(s)"] - 0.5
-        difference = sweep["i(vdrain_a)"] - sweep["i(vdrain_b)"]
-        values.append(np.gradient(difference, signal)[np.argmin(np.abs(signal))])
+        values.append(pair_run(run, vb, va - vb)["g"])
     values = np.array(values)
+    say(condition, "pair_g_mean_us", 1e6 * np.mean(values), f"uS at dV {va - vb:.4f} V")
     say(condition, "pair_g_sigma_pct", 100 * np.std(values, ddof=1) / np.mean(values), f"% of {samples} samples")
 
 
@@ -236,18 +308,97 @@ def block_bias(condition):
     say(condition, "bias_least_vds_margin_v", float(printed(log, "least_vds_margin_v")), "(printed by the deck)")
 
 
+def printed_all(log, name):
+    """Every value that a block deck prints under one name, in order."""
+    values = [float(value) for value in re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, re.M)]
+    if not values:
+        raise measure.MeasurementError(f"the deck printed no {name}")
+    return values
+
+
+def loop_copy(text):
+    """The tuning generator with its gb buffer opened at the feedback gate."""
+    text, count = re.subn(r"^(xbuf_fb\s+\S+\s+)gbbuf(\s)", r"\g<1>fbprobe\g<2>", text, flags=re.M)
+    if count != 1:
+        raise spice.SimulationError("cannot find the gb buffer's feedback device in tune_gen")
+    probe = "lbreak gbbuf fbprobe 1g\ncbreak fbprobe inject 1\nvinject inject 0 dc 0 ac 1\n"
+    return text.replace(".ends tune_gen", probe + ".ends tune_gen")
+
+
+def loop_folder(condition):
+    """A run folder whose tune_gen has its gb buffer opened."""
+    folder = spice.ROOT / "build" / "blocks" / "tune_gen" / (condition.name + "_loop")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header_text(condition))
+    netlist = folder / "cells.spice"
+    texts = [(spice.CELLS / f"{cell}.spice").read_text() for cell in ("otra", "mosc_pair", "bias", "out_buffer")]
+    netlist.write_text("".join(texts) + loop_copy((spice.CELLS / "tune_gen.spice").read_text()))
+    return spice.RunFolder(folder, folder / "header.spice", netlist)
+
+
 def block_tune_gen(condition):
     run = run_folder(condition, "tune_gen")
-    run.run(spice.BENCHES / "blocks" / "tune_gen.sp")
-    # the first plot is the DC sweep over the 32 codes
+    log = run.run(spice.BENCHES / "blocks" / "tune_gen.sp", {"loop": 0})
+
+    # Codes: the first plot is the DC sweep over the 32 codes
     sweep = rawfile.read(run.folder / "tune_gen.raw")[0]
     difference = np.real(sweep["dv"])
+    if len(difference) != 32:
+        raise measure.MeasurementError(f"the code sweep holds {len(difference)} points, not 32")
     ratios = difference[1:] / difference[:-1]
     say(condition, "tune_dv0_mv", 1e3 * difference[0], "mV")
     say(condition, "tune_dv31_mv", 1e3 * difference[-1], "mV")
     say(condition, "tune_step_ratio_least", float(np.min(ratios)))
     say(condition, "tune_step_ratio_largest", float(np.max(ratios)))
-    say(condition, "tune_vref_ua", 1e6 * float(np.max(np.abs(np.real(sweep["i(vivref)"])))), "uA")
+
+    # Gate line bias against a pair's b device
+    say(condition, "tune_vb_v", float(printed(log, "vb")), "V at code 31")
+    say(condition, "tune_vov_pair_b_v", float(printed(log, "vov_pair")), "V, Vb - vcm - Vt of a load pair's b device")
+    say(condition, "tune_vov_replica_v", float(printed(log, "vov_replica")), "V, the replica's own")
+
+    # Port currents
+    say(condition, "tune_vref_ua", float(printed(log, "ivref_ua")), "uA steady, code 31")
+    say(condition, "tune_vref_code_max_ua", float(printed(log, "ivref_code_max_ua")), "uA, most over the codes")
+    say(condition, "tune_vcm_ua", float(printed(log, "ivcm_ua")), "uA steady, into the chip")
+    say(condition, "tune_vcm_code_max_ua", float(printed(log, "ivcm_code_max_ua")), "uA, most over the codes")
+    say(condition, "tune_vdd_ua", float(printed(log, "idd_ua")), "uA steady")
+
+    # Line match and code settling
+    for code, za, zb, match in zip((0, 15, 31), printed_all(log, "za_mag"), printed_all(log, "zb_mag"),
+                                   printed_all(log, "z_match")):
+        say(condition, f"tune_line_mismatch_code{code}_pct", 100 * match,
+            f"% of |Z(ga)| {za / 1e3:.2f} kohm, |Z(gb)| {zb / 1e3:.2f} kohm at 1 MHz")
+    say(condition, "tune_settle_31_0_us", float(printed(log, "settle_31_0_us")), "us to 1 % of dV(0)")
+    say(condition, "tune_settle_0_31_us", float(printed(log, "settle_0_31_us")), "us to 1 % of dV(31)")
+
+    # Power-up, in the order the deck runs it
+    peaks = printed_all(log, "ivref_peak_ua")
+    reverse = printed_all(log, "ivref_reverse_ua")
+    cases = ("1us_code0", "1us_code31", "1ms_code0", "vref_late", "vref_first")
+    if len(peaks) != len(cases) or len(reverse) != len(cases):
+        raise measure.MeasurementError(f"the deck printed {len(peaks)} power-up peaks, not {len(cases)}")
+    for case, peak, back in zip(cases, peaks, reverse):
+        say(condition, f"tune_vref_peak_{case}_ua", peak, f"uA into vref, {max(back, 0):.3g} uA out")
+    for code, settle in zip((0, 31), printed_all(log, "dv_settle_us")):
+        say(condition, f"tune_powerup_settle_code{code}_us", settle, "us from the 1 us ramp's end to 1 % of dV")
+    say(condition, "tune_vcm_vref_late_ua", float(printed(log, "ivcm_late_ua")), "uA with vdd up and vref at 0")
+    say(condition, "tune_vref_first_end_ua", float(printed(log, "ivref_end_ua")), "uA with vref up and vdd at 0")
+
+    # gb buffer loop, opened at its feedback gate
+    loop_run = loop_folder(condition)
+    loop_run.run(spice.BENCHES / "blocks" / "tune_gen.sp", {"loop": 1})
+    loop = loop_run.raw("tune_gen_loop.raw", "ac")
+    margin, crossing = measure.phase_margin(np.real(loop["frequency"]), loop["loop_gain"])
+    say(condition, "tune_gb_buffer_pm_deg", margin, f"deg at {crossing / 1e6:.2f} MHz")
+
+
+def block_pair_crossings(condition):
+    """The pair bench at the five crossings of process and temperature, run with tt only."""
+    if condition.name != "tt":
+        print(f"{condition.name:22s} pair_crossings runs with the tt corner only", flush=True)
+        return
+    for crossing in PAIR_CROSSINGS.values():
+        block_pair(crossing)
 
 
 # Whole filter: the code that the trim search reaches
@@ -266,6 +417,7 @@ BLOCKS = {
     "otra": block_otra,
     "bias": block_bias,
     "tune_gen": block_tune_gen,
+    "pair_crossings": block_pair_crossings,
     "out_buffer": block_out_buffer,
     "trim": block_trim,
 }

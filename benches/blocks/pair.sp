@@ -1,10 +1,10 @@
 * MOS-C pair linearity
 .include header.spice
 .include design.spice
-.param va=1.4026 vb=1.27 peak=0.155
+.param va=1.366 vb=1.159 peak=0.155
 .include params.spice
 
-* Gate lines at the default code, drains at vcm
+* Gate lines, drains at vcm
 vga ga 0 {va}
 vgb gb 0 {vb}
 vcommon vcm 0 {vcm}
@@ -15,9 +15,14 @@ xpair s pa pb ga gb vcm mosc_pair
 
 .control
 set num_threads=1
-save v(s) i(vdrain_a) i(vdrain_b) @m.xpair.xa.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xpair.xa.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpair.xb.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xpair.xb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+
+* Read the b device's threshold with every terminal but the gate at vcm
+op
+let vt_b = @m.xpair.xb.msky130_fd_pr__nfet_01v8_lvt[vth]
+write pair_op.raw vt_b
 
 * Sweep the signal terminal 0.2 V each side
+save v(s) i(vdrain_a) i(vdrain_b) @m.xpair.xa.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xpair.xa.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpair.xb.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xpair.xb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 dc vsignal 0.3 0.7 0.002
 write pair_dc.raw v(s) i(vdrain_a) i(vdrain_b)
 
