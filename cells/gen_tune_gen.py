@@ -43,12 +43,12 @@ ISOLATION = 20e3
 DECAP_SIDE = 30.0
 DECAP_COUNT = 4
 GB_TRIM_SIDE = 34.0
-LINK_COUNT = 0
 MIM_AREA_CAP = 2e-15
 MIM_EDGE = 0.15
 
 NFET = "sky130_fd_pr__nfet_01v8"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+NFET_NATIVE = "sky130_fd_pr__nfet_03v3_nvt"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 RES = "sky130_fd_pr__res_high_po"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -142,7 +142,8 @@ def plan_divider():
 
 
 def bias_lines():
-    return ["* bias from the 10 uA input",
+    return ["* bias",
+            "* 10 uA diode at L = 2, as in the OTRA",
             mos("xbias", "ib", "ib", "vss", "vss", NFET, (4.0, 2.0)),
             "* 2.5 uA into the PMOS bias line",
             mos("xbias_pline", "pbias", "ib", "vss", "vss", NFET, (1.0, 2.0)),
@@ -152,16 +153,16 @@ def bias_lines():
 def replica_lines(divider):
     (upper, upper_length), (middle, middle_length), (bottom, bottom_length), fraction = divider
     lines = ["* replica",
-             "* The bottom device has the pair's length, width bin, source and body, and sits in triode",
-             "* under a saturated twin. Holding its drain at a fixed fraction of vref - vcm above vcm",
-             "* fixes its overdrive to within a few mV at every corner, whatever the mobility.",
+             "* The lower device has the pair's length, width bin, source and body, and sits in",
+             "* triode under a saturated twin. Holding its drain at a fixed fraction of vref - vcm",
+             "* above vcm fixes its overdrive within a few mV at every corner, whatever the mobility.",
              mos("xreplica", "rmid", "vrep", "vcm", "vcm", NFET_LVT, (7.0, 8.0)),
              mos("xreplica_top", "vrep", "vrep", "rmid", "rmid", NFET_LVT, (7.0, 8.0)),
-             "* current source, Vdsat 0.17 V at 5 uA leaves room below vrep at 1.62 V",
+             "* 16/4 stays saturated under vrep at 1.62 V and matches its diode",
              mos("xrep_src", "vrep", "pg", "vdd", "vdd", PFET_LVT, (16.0, 4.0)),
              mos("xrep_diode", "pg", "pg", "vdd", "vdd", PFET_LVT, (16.0, 4.0)),
-             "* The sink returns the replica current from vcm. Its twin sets the source current,",
-             "* so that vcm sees only their mismatch.",
+             "* The sink returns the replica current from vcm, and its twin sets the source",
+             "* current, so that vcm sees only their mismatch.",
              mos("xrep_set", "pset", "ctl", "vss", "vss", NFET_LVT, (4.0, 4.0)),
              mos("xrep_sink", "vcm", "ctl", "vss", "vss", NFET_LVT, (4.0, 4.0)),
              "* cascode from vrep, which holds the twin's drain near vcm like the sink's",
@@ -175,8 +176,7 @@ def replica_lines(divider):
              mos("xstart", "pg", "sdet", "slim", "vss", NFET, (1.0, 1.0)),
              mos("xstart_lim", "slim", "ib", "vss", "vss", NFET, (0.42, 2.0)),
              "* drain reference",
-             f"* {fraction * 1e2:.2f} % of vref - vcm. The tap on vcm carries no current at 1.5 V and 0.5 V.",
-             ]
+             f"* {fraction * 1e2:.2f} % of vref - vcm. The tap on vcm carries no current at 1.5 V and 0.5 V."]
     nodes = ["vref"] + [f"dtop{k}" for k in range(1, upper)] + ["vx"]
     lines += chain("xrdtop", nodes, DIVIDER_WIDTH, upper_length)
     nodes = ["vx"] + [f"dmid{k}" for k in range(1, middle)] + ["vcm"]
@@ -184,50 +184,57 @@ def replica_lines(divider):
     nodes = ["vcm"] + [f"dbot{k}" for k in range(1, bottom)] + ["vss"]
     lines += chain("xrdbot", nodes, DIVIDER_WIDTH, bottom_length)
     lines += [mim("xcvx", "vx", "vss", 20.0),
-              "* error amplifier, PMOS input for the 0.57 V common mode",
+              "* error amplifier",
+              "* PMOS input for the 0.57 V common mode, 2.5 uA tail",
               mos("xerr_tail", "etail", "pbias", "vdd", "vdd", PFET_LVT, (2.0, 2.0)),
               mos("xerr_ref", "eload", "vx", "etail", "etail", PFET_LVT, (4.0, 2.0)),
               mos("xerr_sense", "ctl", "rmid", "etail", "etail", PFET_LVT, (4.0, 2.0)),
               mos("xerr_load", "eload", "eload", "vss", "vss", NFET_LVT, (2.0, 4.0)),
               mos("xerr_mirror", "ctl", "eload", "vss", "vss", NFET_LVT, (2.0, 4.0)),
-              "* dominant pole of the replica loop",
+              "* 0.8 pF dominant pole, 86 degrees or more near 0.55 MHz",
               mim("xcctl", "ctl", "vss", 20.0)]
     return lines
 
 
 def buffer_lines():
     lines = ["* gb buffer",
-            "* NMOS input at vrep, 5 uA tail",
-            mos("xbuf_tail", "btail", "ib", "vss", "vss", NFET, (2.0, 2.0)),
-            mos("xbuf_fb", "bload", "gbbuf", "btail", "vss", NFET_LVT, (8.0, 4.0)),
-            mos("xbuf_in", "bout", "vrep", "btail", "vss", NFET_LVT, (8.0, 4.0)),
-            "* long loads, since the output sits 0.3 to 0.6 V below the diode",
-            mos("xbuf_load", "bload", "bload", "vdd", "vdd", PFET_LVT, (32.0, 8.0)),
-            mos("xbuf_mirror", "bout", "bload", "vdd", "vdd", PFET_LVT, (32.0, 8.0)),
-            "* The output device is a standard-threshold NMOS so that its gate sits near 1 V,",
-            "* where the input pair's drain stays in saturation. It sinks the string current.",
-            mos("xbuf_out", "gbbuf", "bout", "vss", "vss", NFET, BUFFER_OUT),
-            "* Miller compensation",
-            f"* {mim_value(BUFFER_CC_SIDE) * 1e12:.2f} pF, and {BUFFER_RZ / 1e3:g} kohm to put its zero "
-            "past the output pole",
-            mim("xbuf_cc", "bout", "bzero", BUFFER_CC_SIDE)]
+             "* NMOS input at vrep, 5 uA tail",
+             mos("xbuf_tail", "btail", "ib", "vss", "vss", NFET, (2.0, 2.0)),
+             mos("xbuf_fb", "bload", "gbbuf", "btail", "vss", NFET_LVT, (8.0, 4.0)),
+             mos("xbuf_in", "bout", "vrep", "btail", "vss", NFET_LVT, (8.0, 4.0)),
+             "* wide loads leave the input pair 0.25 V at 1.62 V, long for the 0.3 to 0.6 V",
+             "* between the diode and the output",
+             mos("xbuf_load", "bload", "bload", "vdd", "vdd", PFET_LVT, (32.0, 8.0)),
+             mos("xbuf_mirror", "bout", "bload", "vdd", "vdd", PFET_LVT, (32.0, 8.0)),
+             "* The output device is a standard-threshold NMOS so that its gate sits near 0.85 V,",
+             "* where the input pair's drain stays in saturation. It sinks the string current.",
+             mos("xbuf_out", "gbbuf", "bout", "vss", "vss", NFET, BUFFER_OUT),
+             "* Miller compensation",
+             f"* {mim_value(BUFFER_CC_SIDE) * 1e12:.2f} pF, and {BUFFER_RZ / 1e3:g} kohm to put its zero "
+             "past the output pole",
+             mim("xbuf_cc", "bout", "bzero", BUFFER_CC_SIDE)]
     fingers, length = series_fingers(ISOLATION_WIDTH, ISOLATION_TARGET_LENGTH, BUFFER_RZ)
     nodes = ["bzero"] + [f"bzero{k}" for k in range(1, fingers)] + ["gbbuf"]
     lines += chain("xbuf_rz", nodes, ISOLATION_WIDTH, length)
-    return lines + [
-            "* pre-charge",
-            "* 30 uA from vdd lifts gbbuf to about vref - 0.6 V at power-up, and the string does",
-            "* the rest. Both gates must be high, so gbbuf can never be driven above a vref",
-            "* that is late, nor can vref feed vdd when vdd is late.",
-            mos("xpre_src", "pre1", "pbias", "vdd", "vdd", PFET_LVT, (24.0, 2.0)),
-            mos("xpre_vdd", "pre1", "vdd", "pre2", "vss", NFET_LVT, (8.0, 1.0)),
-            mos("xpre_vref", "pre2", "vref", "gbbuf", "vss", NFET_LVT, (8.0, 1.0))]
+    lines += ["* pre-charge",
+              "* 30 uA from vdd lifts gbbuf while the buffer cannot reach vrep. The enable falls once",
+              "* the buffer sinks, since bout then rises past the detector's threshold. Both series",
+              "* devices are native so that they pass gbbuf up to Vb at 1.62 V. The one on vref keeps",
+              "* gbbuf about 0.3 V below a late vref, and the one on the enable keeps vref from",
+              "* feeding vdd when vdd is late.",
+              mos("xpre_src", "pre1", "pbias", "vdd", "vdd", PFET_LVT, (24.0, 2.0)),
+              mos("xpre_en", "pre1", "pren", "pre2", "vss", NFET_NATIVE, (4.0, 0.6)),
+              mos("xpre_vref", "pre2", "vref", "gbbuf", "vss", NFET_NATIVE, (4.0, 0.6)),
+              "* enable detector, 0.25 uA pull-up",
+              mos("xpre_pull", "pren", "pbias", "vdd", "vdd", PFET_LVT, (0.42, 4.0)),
+              mos("xpre_sense", "pren", "bout", "vss", "vss", NFET_LVT, (1.0, 1.0))]
+    return lines
 
 
 def code_buffer_lines():
     lines = ["* code buffers",
-             f"* inverters {INVERTER_P[0]:g}/{INVERTER_P[1]:g} and {INVERTER_N[0]:g}/{INVERTER_N[1]:g}: "
-             "edges of a few ns into 32 switch gates"]
+             f"* inverters {INVERTER_P[0]:g}/{INVERTER_P[1]:g} and {INVERTER_N[0]:g}/{INVERTER_N[1]:g} "
+             "into the switch gates of both trees"]
     for bit in range(5):
         lines.append(mos(f"xbpa{bit}", f"sel{bit}_b", f"code{bit}", "vdd", "vdd", PFET_LVT, INVERTER_P))
         lines.append(mos(f"xbna{bit}", f"sel{bit}_b", f"code{bit}", "vss", "vss", NFET, INVERTER_N))
@@ -280,7 +287,7 @@ def ga_lines(segments, offset):
              "The contact heads then take a like share of each step, and the ratios hold over corners."]
             + string_lines(segments, offset, "", "vref", "gbbuf")
             + ["* selection tree",
-               f"* PMOS {SWITCH_P[0]:g}/{SWITCH_P[1]:g}: about 0.9 kohm at 1.34 V with vdd 1.62 V, ss cold",
+               f"* PMOS {SWITCH_P[0]:g}/{SWITCH_P[1]:g} as in the first cut, small beside the isolation",
                f"* NMOS {SWITCH_N[0]:g}/{SWITCH_N[1]:g} kept small because it conducts little at 1.1 to 1.5 V",
                "* The PMOS n-wells sit at vref rather than vdd. A tap diffusion then never forward-biases "
                "when vref comes up before vdd, and the pre-charge keeps every tap below a late vref."]
@@ -317,8 +324,6 @@ def decap_lines():
     lines += [f"* The a devices sit deeper in inversion than the b devices and carry 1.5 to 3 pF more "
               f"gate capacitance, so gb gets {mim_value(GB_TRIM_SIDE) * 1e12:.1f} pF more.",
               mim("xcgb_trim", "gb", "vss", GB_TRIM_SIDE)]
-    for index in range(LINK_COUNT):
-        lines.append(mim(f"xclink{index}", "ga", "gb", DECAP_SIDE))
     return lines
 
 
