@@ -151,6 +151,7 @@ def pair_run(run, vb, dv):
 
 def pair_at_nominal_g(run, vov):
     """Set dV for the nominal conductance with Vb at vcm + Vt + vov; return the last run."""
+    # the threshold comes from a first run with all but the gates at vcm
     vt = pair_run(run, VCM + 0.45 + vov, 0.2)["vt"]
     vb = VCM + vt + vov
     dv = PAIR_G / PAIR_K_GUESS
@@ -348,8 +349,8 @@ def block_tune_gen(condition):
     ratios = difference[1:] / difference[:-1]
     say(condition, "tune_dv0_mv", 1e3 * difference[0], "mV")
     say(condition, "tune_dv31_mv", 1e3 * difference[-1], "mV")
-    say(condition, "tune_step_ratio_least", float(np.min(ratios)))
-    say(condition, "tune_step_ratio_largest", float(np.max(ratios)))
+    say(condition, "tune_step_ratio_least", float(np.min(ratios)), f"({np.min(ratios):.6f})")
+    say(condition, "tune_step_ratio_largest", float(np.max(ratios)), f"({np.max(ratios):.6f})")
 
     # Gate line bias against a pair's b device
     say(condition, "tune_vb_v", float(printed(log, "vb")), "V at code 31")
