@@ -11,9 +11,11 @@
 vsupply supply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 rsupply supply vdd 2
 
-* Reference rising with the supply, into the tuning string
+* Reference rising with the supply, into the tuning generator
+* The generator takes its bias from ib8 and holds its replica on vcm.
 vreference vref 0 dc {vref} pwl(0 0 {tramp} {vref})
-xtune vref 0 0 0 0 0 ga gb vdd 0 tune_gen
+vcommon vcm 0 dc {vcm}
+xtune vref vcm 0 0 0 0 0 ga gb ib8 vdd 0 tune_gen
 
 * Block and diode loads
 * nfet_01v8_lvt 6/2 sits at 0.60 V with 10 uA at tt
@@ -27,7 +29,6 @@ xload4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 
 xload5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xload6 ib6 ib6 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xload7 ib7 ib7 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xload8 ib8 ib8 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Tighten the tolerance. At the default the settled current jitters by 0.4 %
 * from step to step, which blurs the final value.
