@@ -11,8 +11,8 @@ xpair_y_a1 a1 py ny ga gb vcm mosc_pair
 xpair_y_fb y ny py ga gb vcm mosc_pair
 * tau G less the transresistance capacitance of the OTRA, 0.62 pF; the
 * OTRA's own Miller capacitor carries the rest of tau G
-xcap_y y ny sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46
-xcap_y_bal py vcm sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46
+xcap_y y ny sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcap_y_bal py vcm sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * Summer: b1 = y - a1
 xotra_b1 pb nb b1 vcm ib_b1 vdd vss otra

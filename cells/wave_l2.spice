@@ -11,8 +11,8 @@ xpair_x_fb x nx px ga gb vcm mosc_pair
 xpair_x_dummy vcm px nx ga gb vcm mosc_pair
 * tau G less the transresistance capacitance of the OTRA, 1.9 pF; the
 * OTRA's own Miller capacitor carries the rest of tau G
-xcap_x x nx sky130_fd_pr__cap_mim_m3_1 w=30.67 l=30.67
-xcap_x_bal px vcm sky130_fd_pr__cap_mim_m3_1 w=30.67 l=30.67
+xcap_x x nx sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4
+xcap_x_bal px vcm sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4
 
 * Summer: b1 = a1 - x
 xotra_b1 p1 n1 b1 vcm ib_b1 vdd vss otra
