@@ -1,5 +1,5 @@
 * Operational transresistance amplifier
-.subckt otra inp inn out vcm ib vdd vss miller_side=20 rz_l=8
+.subckt otra inp inn out vcm ib vdd vss miller_side=20 rz_l=14
 
 * Bias from the 10 uA reference
 xref ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -77,7 +77,7 @@ xpull_diode pull pull vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.25 ad=0.696 
 * A side of 20 um, 0.8 pF, gives the summers 50 degrees or more at every
 * corner. Integrators pass their own side.
 xmiller gain miller_r sky130_fd_pr__cap_mim_m3_1 w={miller_side} l={miller_side}
-* 4.3 kohm at l = 8, a left-half-plane zero near the second poles
+* 7.1 kohm at l = 14, a left-half-plane zero near the second poles
 xmiller_zero miller_r out vss sky130_fd_pr__res_high_po w=0.69 l={rz_l}
 
 * Wire loads

@@ -2,7 +2,7 @@
 .subckt wave_c1 a1 a2 y b2 ga gb vcm ib_y ib_b2 vdd vss
 
 * Integrator: y = (a1 + a2) / (1 + s tau), tau = 1 / (2 w0)
-* A Miller capacitor of side 15 um with a 2.3 kohm zero keeps the loop
+* A Miller capacitor of side 15 um with a 2.4 kohm zero keeps the loop
 * through the integrating capacitor below unity gain before the OTRA's
 * second poles.
 xotra_y py ny y vcm ib_y vdd vss otra miller_side=15 rz_l=4

@@ -4,7 +4,7 @@
 * Integrator: y = a1 / (1 + s tau), tau = 1 / (2 w0)
 * Its a2 wave is zero, so it has no pair for a2 and its inputs balance
 * without a dummy.
-* A Miller capacitor of side 15 um with a 2.3 kohm zero keeps the loop
+* A Miller capacitor of side 15 um with a 2.4 kohm zero keeps the loop
 * through the integrating capacitor below unity gain before the OTRA's
 * second poles.
 xotra_y py ny y vcm ib_y vdd vss otra miller_side=15 rz_l=4

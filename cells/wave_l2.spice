@@ -2,7 +2,7 @@
 .subckt wave_l2 a1 a2 x b1 b2 ga gb vcm ib_x ib_b1 ib_b2 vdd vss
 
 * Integrator: x = (a1 - a2) / (1 + s tau), tau = 1 / w0
-* A Miller capacitor of side 20 um with a 2.3 kohm zero keeps the loop
+* A Miller capacitor of side 20 um with a 2.4 kohm zero keeps the loop
 * through the integrating capacitor below unity gain before the OTRA's
 * second poles.
 xotra_x px nx x vcm ib_x vdd vss otra miller_side=20 rz_l=4
