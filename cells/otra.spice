@@ -52,7 +52,7 @@ xmir_out_cas gain pcasg out_top vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=1 ad=104
 * Mirror cascode bias
 * A PMOS diode at 2.5 uA sets both mirror halves about 60 mV into
 * saturation, following the mirror's Vdsat over the corners.
-xpcb pcasg pcasg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=3 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xpcb pcasg pcasg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.65 l=3 ad=0.479 as=0.479 pd=3.88 ps=3.88
 xpcb_sink pcasg ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpcasg_cap pcasg vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
