@@ -1,8 +1,8 @@
 Stopband attenuation set by the OTRA's speed
 ============================================
 
-The first-cut OTRA gave 32 dB at 12 MHz. The revised OTRA gives 23.7 dB at
-tt and 22.5 dB at slow_cold after the trim, where 24 dB is asked.
+The first-cut OTRA gave 32 dB at 12 MHz. The revised OTRA gives 23.6 dB at
+tt and 22.4 dB at slow_cold after the trim, where 24 dB is asked.
 
 Each summer closes its loop at about G over Cp, 20 to 25 MHz here, so it
 lags by about 30 degrees at 12 MHz. The integrators were ruled out: their

@@ -14,7 +14,7 @@ also counts about one and a half times in the transresistance
 capacitance.
 
 The mirror output device is 0.5 % wider than its diode, which adds
-about 0.35 dB to the passband and brings it to +0.05 dB at tt, -0.33 dB at
-slow_cold and -0.15 dB at fast_hot. The correction tracks the loss only as
+about 0.35 dB to the passband and brings it to +0.08 dB at tt, -0.28 dB at
+slow_cold and -0.24 dB at fast_hot. The correction tracks the loss only as
 far as Rm0 does, and the 3 Mohm target is missed. A gain booster on the
 cascodes whose reference follows Vdsat is the next step.
