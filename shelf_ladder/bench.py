@@ -94,9 +94,7 @@ def bench_psrr(run, corner):
     wave = run.raw("psrr.raw", "tran")
     ripple = abs(measure.tone(wave["time"], wave["v(vout)"], 1e6, 3e-6, 8e-6))
     supply = abs(measure.tone(wave["time"], wave["v(vdd)"], 1e6, 3e-6, 8e-6))
-    if ripple == 0:
-        raise measure.MeasurementError("no ripple reached the output, which a real circuit cannot do")
-    say("psrr_db", float(measure.db(passband * supply / ripple)))
+    say("psrr_db", measure.psrr_db(passband, supply, ripple))
 
 
 def bench_noise(run, corner):
@@ -156,9 +154,7 @@ def bench_function(run, corner):
             output = measure.tone(time, wave["v(vout)"], tone_hz, start, stop)
             source = measure.tone(time, wave["v(vin)"], tone_hz, start, stop)
             gains[tone_hz] = float(measure.db(output / source))
-        passband_margin = 0.5 - abs(gains[1e6])
-        stop_margin = gains[1e6] - gains[12e6] - 24.0
-        margins.append(min(passband_margin, stop_margin))
+        margins.append(measure.function_margin_db(gains[1e6], gains[12e6]))
         note(f"window {start * 1e6:.0f} us: 1 MHz {gains[1e6]:+.3f} dB, 12 MHz {gains[12e6] - gains[1e6]:+.2f} dB")
     if abs(margins[1] - margins[0]) > 0.05:
         raise measure.MeasurementError(f"the response has not settled: margin {margins[0]:.3f} then {margins[1]:.3f} dB")
@@ -231,12 +227,11 @@ def loop_margins(run, code):
         current = run.raw(f"stab_i_{name}.raw", "ac")
         frequency = np.real(voltage["frequency"])
         voltage_loop = -voltage[f"v({driver})"] / voltage[f"v({load})"]
-        # current from the driver node into the load through the probe
-        into_load = -current[probe_current(name)]
-        current_loop = (1.0 - into_load) / into_load
-        margin, crossing = measure.phase_margin(frequency, measure.loop_gain(voltage_loop, current_loop))
-        margins[name] = (margin, crossing)
-        note(f"code {code} loop {name}: {margin:.1f} degrees at {crossing / 1e6:.1f} MHz")
+        current_loop = measure.current_loop_gain(current[probe_current(name)])
+        crossings = measure.phase_margins(frequency, measure.loop_gain(voltage_loop, current_loop))
+        margins[name] = min(crossings)
+        note(f"code {code} loop {name}: " + ", ".join(
+            f"{margin:.1f} degrees at {crossing / 1e6:.1f} MHz" for margin, crossing in crossings))
     return margins
 
 

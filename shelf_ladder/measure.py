@@ -141,6 +141,55 @@ def settle_time(time, signal, start, tolerance):
     return max(0.0, float(settled - start))
 
 
+def function_margin_db(passband_db, stopband_db, passband_limit_db=0.5, attenuation_limit_db=24.0):
+    """Least margin of a 1 MHz gain to its window and of the 12 MHz tone to its attenuation limit."""
+    passband_margin = passband_limit_db - abs(passband_db)
+    stop_margin = (passband_db - stopband_db) - attenuation_limit_db
+    return min(passband_margin, stop_margin)
+
+
+def psrr_db(passband_gain, supply_amplitude, output_amplitude):
+    """Supply rejection referred to the passband gain: the ripple a signal would need to match the output."""
+    if output_amplitude <= 0:
+        raise MeasurementError("no ripple reached the output, which a real circuit cannot do")
+    if supply_amplitude <= 0 or passband_gain <= 0:
+        raise MeasurementError("the supply ripple and the passband gain must be positive")
+    return float(db(passband_gain * supply_amplitude / output_amplitude))
+
+
+def current_loop_gain(probe_current):
+    """Loop gain seen by a unit current injected at the driver side of a 0 V probe.
+
+    probe_current is the current in the probe from its load terminal to its
+    driver terminal, as ngspice reports it for 'v load driver'. The injected
+    current divides into the load (minus probe_current) and the driver.
+    """
+    into_load = -np.asarray(probe_current)
+    return (1.0 - into_load) / into_load
+
+
+def phase_margins(frequency, loop):
+    """Phase margin and frequency at every unity-gain crossing of a loop gain, in rising frequency."""
+    frequency, loop = _check_sweep(np.real(frequency), loop)
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1.0:
+        raise MeasurementError("the loop gain is below one at the start of the sweep")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase = phase - 360.0 * np.round(phase[0] / 360.0)
+    crossings = np.nonzero((magnitude[:-1] > 1.0) != (magnitude[1:] > 1.0))[0]
+    if len(crossings) == 0:
+        raise MeasurementError("the loop gain never falls to one within the sweep")
+    results = []
+    for index in crossings:
+        low, high = np.log(magnitude[index]), np.log(magnitude[index + 1])
+        fraction = low / (low - high)
+        at = np.exp(np.log(frequency[index]) + fraction * (np.log(frequency[index + 1]) - np.log(frequency[index])))
+        margin = 180.0 + phase[index] + fraction * (phase[index + 1] - phase[index])
+        # a margin is read in -180 to 180 degrees, whatever turns the phase has made
+        results.append((float((margin + 180.0) % 360.0 - 180.0), float(at)))
+    return results
+
+
 def worst(results, lower_is_worse=True):
     """The worst of several (label, value) results."""
     results = list(results)

@@ -98,6 +98,11 @@ class RunFolder:
         (self.folder / "params.spice").write_text("\n".join(param_lines) + "\n" + extra)
         run_deck = self.folder / f"{name}.sp"
         run_deck.write_text(text)
+
+        # Delete the raw files of earlier runs, so that a run that writes nothing
+        # cannot hand a stale waveform to the measurement.
+        for stale in self.folder.glob("*.raw"):
+            stale.unlink()
         log_path = self.folder / f"{name}.log"
         print(f"  ngspice {name} {' '.join(f'{k}={v}' for k, v in params.items())}", file=sys.stderr, flush=True)
         try:

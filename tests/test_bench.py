@@ -1,9 +1,11 @@
 """Tests of the bench plumbing that needs no simulation."""
 
+import subprocess
+
 import numpy as np
 import pytest
 
-from shelf_ladder import bench, measure, spice
+from shelf_ladder import bench, measure, rawfile, spice
 
 
 def test_code_pins():
@@ -46,3 +48,50 @@ def test_unsettled_power_up_fails():
     assert bench.settled_mean(time, np.full_like(time, 2e-3), 1e-6, "supply current") == pytest.approx(2e-3)
     with pytest.raises(measure.MeasurementError):
         bench.settled_mean(time, rising, 0.01, "supply current", relative=True)
+
+
+PROBE_DECK = """* known loop for the probe convention
+vinj port port_drv dc 0 ac {av}
+iinj 0 port_drv dc 0 ac {ai}
+ed ed 0 port 0 -10
+rout ed port_drv 1k
+rload port 0 3k
+.control
+ac lin 3 1e3 1e5
+write probe.raw v(port_drv) v(port) i(vinj)
+.endc
+.end
+"""
+
+
+def test_probe_convention_recovers_a_known_loop(tmp_path):
+    print("double injection on an amplifier of gain -10 with 1 kohm into 3 kohm: loop gain 7.5")
+    plots = {}
+    for kind, (av, ai) in {"voltage": (1, 0), "current": (0, 1)}.items():
+        folder = tmp_path / kind
+        folder.mkdir()
+        (folder / "probe.sp").write_text(PROBE_DECK.format(av=av, ai=ai))
+        subprocess.run(["ngspice", "-b", "probe.sp"], cwd=folder, check=True, capture_output=True)
+        plots[kind] = rawfile.read_plot(folder / "probe.raw", "ac")
+    voltage_loop = -plots["voltage"]["v(port_drv)"] / plots["voltage"]["v(port)"]
+    current_loop = measure.current_loop_gain(plots["current"]["i(vinj)"])
+    assert np.allclose(measure.loop_gain(voltage_loop, current_loop), 7.5, rtol=1e-6)
+    # alone, the current injection sees (1 + 10) times 3 kohm against 1 kohm
+    assert np.allclose(current_loop, 33.0, rtol=1e-6)
+    flipped = measure.current_loop_gain(-plots["current"]["i(vinj)"])
+    assert not np.allclose(measure.loop_gain(voltage_loop, flipped), 7.5, rtol=0.1)
+
+
+def test_stale_raw_files_are_deleted(tmp_path):
+    print("a raw file left by an earlier run is gone before the next run starts")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    run = spice.RunFolder(tmp_path / "run", header, netlist)
+    stale = run.folder / "ac.raw"
+    stale.write_text("stale")
+    deck = tmp_path / "nothing.sp"
+    deck.write_text("* writes nothing\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
+    run.run(deck)
+    assert not stale.exists()

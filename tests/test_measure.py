@@ -170,3 +170,55 @@ def test_worst_pick_in_both_orders(results):
 def test_worst_of_nan_fails():
     with pytest.raises(measure.MeasurementError):
         measure.worst([("tt", float("nan")), ("ss", 1.0)])
+
+
+def test_function_margin_uses_the_size_of_the_gain_error():
+    print("a 1 MHz gain of -0.7 dB misses its window by 0.2 dB")
+    assert measure.function_margin_db(-0.7, -30.0) == pytest.approx(-0.2)
+    assert measure.function_margin_db(0.7, -30.0) == pytest.approx(-0.2)
+    assert measure.function_margin_db(0.1, -30.0) == pytest.approx(0.4)
+
+
+def test_function_margin_takes_the_attenuation_when_it_is_smaller():
+    print("a 12 MHz tone only 20 dB down leaves -4 dB")
+    assert measure.function_margin_db(0.0, -20.0) == pytest.approx(-4.0)
+    assert measure.function_margin_db(-0.3, -24.5) == pytest.approx(0.2)
+
+
+def test_psrr_referral():
+    print("20 mV of ripple giving 0.2 mV at a gain of 0.9")
+    # the input-referred ripple is 0.2 / 0.9 mV, 39.1 dB below 20 mV
+    assert measure.psrr_db(0.9, 0.02, 0.2e-3) == pytest.approx(20 * np.log10(0.9 * 100), abs=1e-9)
+    assert measure.psrr_db(2.0, 0.02, 0.2e-3) - measure.psrr_db(1.0, 0.02, 0.2e-3) == pytest.approx(6.0206, abs=1e-3)
+    with pytest.raises(measure.MeasurementError):
+        measure.psrr_db(1.0, 0.02, 0.0)
+
+
+def test_settle_time_counts_the_last_exit():
+    print("a signal that enters the band, leaves it at 6 us and settles at 8 us")
+    time = np.linspace(0, 20e-6, 20001)
+    values = np.full_like(time, 1.0)
+    values[time < 2e-6] = 0.5
+    values[(time > 6e-6) & (time < 8e-6)] = 1.2
+    assert measure.settle_time(time, values, 0.0, 0.05) == pytest.approx(8e-6, abs=2e-9)
+
+
+def test_every_crossing_is_reported():
+    print("a loop that dips under one and rises over it again")
+    frequency = np.logspace(4, 9, 4000)
+    s = 2j * np.pi * frequency
+    # a resonance near 50 MHz lifts the loop back over one after its first crossing
+    w0 = 2 * np.pi * 5e7
+    band = (s / w0 / 10) / (1 + s / w0 / 10 + (s / w0) ** 2)
+    loop = 300 / (1 + s / (2 * np.pi * 1e5)) * (1 + 3 * band)
+    crossings = measure.phase_margins(frequency, loop)
+    assert len(crossings) >= 3
+    assert crossings[0][1] < 4e7 < crossings[-1][1]
+    assert min(crossings)[0] < crossings[0][0]
+
+
+def test_single_crossing_agrees_with_phase_margin():
+    frequency = np.logspace(3, 10, 2000)
+    loop = single_pole_loop(1000, 1e5, 1e8, frequency)
+    (margin, crossing), = measure.phase_margins(frequency, loop)
+    assert (margin, crossing) == pytest.approx(measure.phase_margin(frequency, loop), rel=1e-9)

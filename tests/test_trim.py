@@ -48,4 +48,11 @@ def test_a_step_that_goes_backwards_is_checked():
     corners = {code: geometric(code) for code in range(32)}
     corners[16], corners[15] = corners[15], corners[16]
     result = trim.search(corners.__getitem__, corners[16])
-    assert abs(result.corner_hz - corners[16]) <= abs(corners[17] - corners[16])
+    assert result.code == 16
+
+
+@pytest.mark.parametrize("target_code", [0, 7, 18, 24, 31])
+def test_every_target_code_is_found_exactly(target_code):
+    print("target set at the corner of code", target_code)
+    result = trim.search(geometric, geometric(target_code))
+    assert result.code == target_code
