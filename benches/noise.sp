@@ -34,8 +34,13 @@ rload vout vcm 10k
 
 .control
 set num_threads=1
+* every source integrated over the band, for the breakdown
+noise v(vout) vsignal lin 800 1e4 8e6 1
+setplot noise2
+print all > noise_breakdown.txt
+* the spectrum that the row integrates
 noise v(vout) vsignal dec 40 1e3 1e8
-setplot noise1
+setplot noise3
 write noise.raw onoise_spectrum inoise_spectrum
 .endc
 .end

@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from . import measure, spice, trim
+from . import measure, noise, spice, trim
 
 TARGET_HZ = 4e6
 DEFAULT_CODE = 18
@@ -103,6 +103,12 @@ def bench_noise(run, corner):
     plot = run.raw("noise.raw", "noise")
     frequency = np.real(plot["frequency"])
     say("vn_uvrms", 1e6 * measure.integrated_noise(frequency, plot["onoise_spectrum"], *NOISE_BAND_HZ))
+    listing = (run.folder / "noise_breakdown.txt").read_text()
+    total, devices = noise.parse(listing)
+    for group, value in noise.grouped(devices, noise.block_of).items():
+        say("vn_" + re.sub(r"\W+", "_", group) + "_uvrms", 1e6 * value)
+    for line in noise.table(listing):
+        note(line)
 
 
 # Power-up: idle current and offset
@@ -131,6 +137,12 @@ def bench_idd(run, corner):
     wave = power_up(run, DEFAULT_CODE)
     current = -wave["i(vsupply)"]
     say("idd_ma", 1e3 * settled_mean(wave["time"], current, 0.01, "supply current", relative=True))
+    # the ports' own limits: vref 20 uA, vcm 1 uA, both taken out of the source
+    reference = -wave["i(vreference)"]
+    common = -wave["i(vcommon)"]
+    say("vref_ua", 1e6 * settled_mean(wave["time"], reference, 0.01, "vref current", relative=True))
+    say("vref_peak_ua", 1e6 * float(np.max(np.abs(reference))))
+    say("vcm_ua", 1e6 * settled_mean(wave["time"], common, 0.05e-6, "vcm current"))
 
 
 def bench_offset(run, corner):
