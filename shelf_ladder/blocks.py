@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, measure, rawfile, spice
+from . import bench, inplace, measure, rawfile, spice
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
@@ -422,6 +422,7 @@ def block_trim(condition):
 
 
 BLOCKS = {
+    "inplace": lambda condition: inplace.block(condition, run_folder, say),
     "pair": block_pair,
     "pair_mismatch": block_pair_mismatch,
     "otra": block_otra,

@@ -1,0 +1,123 @@
+"""The seven OTRAs measured in place, in the whole filter at its trimmed code.
+
+Each OTRA gets 0 V probes on its inputs and output and a supply of its own,
+in copies of the section cells written to the run folder. The probes carry
+the OTRA's real currents, so its transresistance, input impedance and
+capacitance Cp come from the filter's own operating point and loads.
+"""
+
+import re
+
+import numpy as np
+
+from . import bench, measure, spice
+
+OTRAS = {
+    # name: (cell, instance, section instance)
+    "c1_y": ("wave_c1", "xotra_y", "xc1"),
+    "c1_b2": ("wave_c1", "xotra_b2", "xc1"),
+    "l2_x": ("wave_l2", "xotra_x", "xl2"),
+    "l2_b1": ("wave_l2", "xotra_b1", "xl2"),
+    "l2_b2": ("wave_l2", "xotra_b2", "xl2"),
+    "c3_y": ("wave_c3", "xotra_y", "xc3"),
+    "c3_b1": ("wave_c3", "xotra_b1", "xc3"),
+}
+
+
+def probed_cells(folder):
+    """Write section copies with probes and a supply of its own on every OTRA; return the include file."""
+    texts = {cell: (spice.CELLS / f"{cell}.spice").read_text() for cell in spice.HIGHER_CELLS}
+    for name, (cell, instance, _) in OTRAS.items():
+        pattern = re.compile(rf"^{instance}\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+vdd\s+(.*)$", re.M)
+        match = pattern.search(texts[cell])
+        if not match:
+            raise spice.SimulationError(f"cannot find {instance} in {cell}")
+        plus, minus, out, common, bias, rest = match.groups()
+        line = f"{instance} {name}_p {name}_n {name}_o {common} {bias} vdd_{name} {rest}"
+        probes = (f"vip_{name} {plus} {name}_p 0\n"
+                  f"vin_{name} {minus} {name}_n 0\n"
+                  f"vout_{name} {name}_o {out} 0\n"
+                  f"vsup_{name} vdd_{name} vdd dc 0 ac {{sac_{name}}}\n")
+        texts[cell] = texts[cell][:match.start()] + line + texts[cell][match.end():]
+        texts[cell] = texts[cell].replace(f".ends {cell}", probes + f".ends {cell}")
+    lines = [(folder / "design.spice").read_text().splitlines()[0]]
+    for cell, text in texts.items():
+        path = folder / f"inplace_{cell}.spice"
+        path.write_text(text)
+        lines.append(f".include {path}")
+    include = folder / "cells_inplace.spice"
+    include.write_text("\n".join(lines) + "\n")
+    return include
+
+
+def vectors():
+    names = []
+    for name, (_, _, section) in OTRAS.items():
+        names += [f"i(v.xdut.xcore.{section}.vip_{name})", f"i(v.xdut.xcore.{section}.vin_{name})",
+                  f"v(xdut.xcore.{section}.{name}_p)", f"v(xdut.xcore.{section}.{name}_n)",
+                  f"v(xdut.xcore.{section}.{name}_o)"]
+    return names
+
+
+def deck(include, supply=None):
+    """A whole-filter ac deck: the signal drives vin, or one OTRA's own supply is rippled."""
+    text = (spice.BENCHES / "ac.sp").read_text()
+    text = text.replace(".include design.spice", f".include {include}")
+    params = " ".join(f"sac_{name}={1 if name == supply else 0}" for name in OTRAS)
+    text = text.replace(".include params.spice", f".param {params}\n.include params.spice")
+    if supply:
+        text = text.replace("vsignal sig 0 dc {vcm} ac 1", "vsignal sig 0 dc {vcm}")
+    saves = " ".join(vectors() + ["v(vin)", "v(vout)"])
+    name = f"inplace_{supply or 'signal'}"
+    text = re.sub(r"\.control.*\.endc", f".control\nset num_threads=1\nsave {saves}\nac dec 20 1e2 1e8\n"
+                  f"write {name}.raw {saves}\n.endc", text, flags=re.S)
+    return name, text
+
+
+def measure_inplace(run, code):
+    """Loaded Rm0, Cp and input impedances of each OTRA, and each one's supply gain at the output."""
+    include = probed_cells(run.folder)
+    results = {}
+    name, text = deck(include)
+    path = run.folder / f"{name}.sp"
+    path.write_text(text)
+    run.run(path, spice.code_params(code), name=name)
+    plot = run.raw(f"{name}.raw", "ac")
+    frequency = np.real(plot["frequency"])
+    passband = abs(measure.value_at(frequency, plot["v(vout)"] / plot["v(vin)"], 1e5))
+    for otra, (_, _, section) in OTRAS.items():
+        base = f"xdut.xcore.{section}"
+        into_p = plot[f"i(v.{base}.vip_{otra})"]
+        into_n = plot[f"i(v.{base}.vin_{otra})"]
+        transresistance = plot[f"v({base}.{otra}_o)"] / (into_p - into_n)
+        rm0 = abs(measure.value_at(frequency, transresistance, 1e3))
+        rm_2mhz = abs(measure.value_at(frequency, transresistance, 2e6))
+        results[otra] = {
+            "rm0_mohm": rm0 / 1e6,
+            "cp_pf": 1e12 / (2 * np.pi * 2e6 * rm_2mhz),
+            "zin_p_2mhz_ohm": abs(measure.value_at(frequency, plot[f"v({base}.{otra}_p)"] / into_p, 2e6)),
+            "zin_n_2mhz_ohm": abs(measure.value_at(frequency, plot[f"v({base}.{otra}_n)"] / into_n, 2e6)),
+        }
+    for otra in OTRAS:
+        name, text = deck(include, supply=otra)
+        path = run.folder / f"{name}.sp"
+        path.write_text(text)
+        run.run(path, spice.code_params(code), name=name)
+        plot = run.raw(f"{name}.raw", "ac")
+        frequency = np.real(plot["frequency"])
+        # the output ripple per volt of this OTRA's supply, referred to the passband gain
+        results[otra]["supply_gain_1mhz_db"] = measure.gain_db(frequency, plot["v(vout)"] / passband, 1e6)
+    return results
+
+
+def block(condition, run_folder, say):
+    run = run_folder(condition, "inplace")
+    result = bench.trimmed(run)
+    say(condition, "inplace_code", result.code)
+    total = 0.0
+    for otra, figures in measure_inplace(run, result.code).items():
+        for key, value in figures.items():
+            say(condition, f"{otra}_{key}", value)
+        total += 10 ** (figures["supply_gain_1mhz_db"] / 20)
+    # the seven add nearly in phase, so their magnitudes bound the sum
+    say(condition, "supply_gain_sum_1mhz_db", 20 * np.log10(total), "dB (magnitudes added)")
