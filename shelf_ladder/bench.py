@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from . import measure, noise, spice, trim
+from . import loops, measure, noise, spice, trim
 
 TARGET_HZ = 4e6
 DEFAULT_CODE = 18
@@ -175,90 +175,19 @@ def bench_function(run, corner):
 
 # Stability of every loop, broken in place
 
-PROBES = {
-    # name: (cell file, instance, output port, driver node, load node)
-    "c1_y": ("wave_c1", "xotra_y", "y", "xdut.xcore.xc1.y_drv", "xdut.xcore.y1"),
-    "c1_b2": ("wave_c1", "xotra_b2", "b2", "xdut.xcore.xc1.b2_drv", "xdut.xcore.b21"),
-    "l2_x": ("wave_l2", "xotra_x", "x", "xdut.xcore.xl2.x_drv", "xdut.xcore.x2"),
-    "l2_b1": ("wave_l2", "xotra_b1", "b1", "xdut.xcore.xl2.b1_drv", "xdut.xcore.b12"),
-    "l2_b2": ("wave_l2", "xotra_b2", "b2", "xdut.xcore.xl2.b2_drv", "xdut.xcore.b22"),
-    "c3_y": ("wave_c3", "xotra_y", "y", "xdut.xcore.xc3.y_drv", "xdut.y3"),
-    "c3_b1": ("wave_c3", "xotra_b1", "b1", "xdut.xcore.xc3.b1_drv", "xdut.xcore.b13"),
-}
-BUFFER_PROBE = ("shelf_ladder", "xbuffer", "vout", "vout", "xdut.buffer_fb")
-
-
-def probe_cells(folder):
-    """Write copies of the higher cells with a probe at every loop's break."""
-    texts = {cell: (spice.CELLS / f"{cell}.spice").read_text() for cell in spice.HIGHER_CELLS}
-    for name, (cell, instance, port, _, _) in PROBES.items():
-        pattern = re.compile(rf"^({instance}\s+\S+\s+\S+\s+){port}(\s)", re.M)
-        text, count = pattern.subn(rf"\g<1>{port}_drv\g<2>", texts[cell])
-        if count != 1:
-            raise spice.SimulationError(f"cannot find the output of {instance} in {cell}")
-        probe = (f"vinj_{name} {port} {port}_drv dc 0 ac {{av_{name}}}\n"
-                 f"iinj_{name} 0 {port}_drv dc 0 ac {{ai_{name}}}\n")
-        texts[cell] = text.replace(f".ends {cell}", probe + f".ends {cell}")
-    cell, instance, _, _, _ = BUFFER_PROBE
-    pattern = re.compile(rf"^({instance}\s+\S+\s+)vout(\s+vout\s)", re.M)
-    text, count = pattern.subn(r"\g<1>buffer_fb\g<2>", texts[cell])
-    if count != 1:
-        raise spice.SimulationError("cannot find the buffer's feedback in shelf_ladder")
-    probe = "vinj_buffer buffer_fb vout dc 0 ac {av_buffer}\niinj_buffer 0 vout dc 0 ac {ai_buffer}\n"
-    texts[cell] = text.replace(f".ends {cell}", probe + f".ends {cell}")
-
-    netlist = (folder / "design.spice").read_text().splitlines()[0]
-    lines = [netlist]
-    for cell, text in texts.items():
-        path = folder / f"probed_{cell}.spice"
-        path.write_text(text)
-        lines.append(f".include {path}")
-    (folder / "cells_probed.spice").write_text("\n".join(lines) + "\n")
-
-
-def probe_current(name):
-    if name == "buffer":
-        return "i(v.xdut.vinj_buffer)"
-    cell, _, _, _, _ = PROBES[name]
-    section = {"wave_c1": "xc1", "wave_l2": "xl2", "wave_c3": "xc3"}[cell]
-    return f"i(v.xdut.xcore.{section}.vinj_{name})"
-
-
-def loop_margins(run, code):
-    """Phase margin of each loop at one code, from double injection."""
-    names = list(PROBES) + ["buffer"]
-    params = dict(spice.code_params(code))
-    for name in names:
-        params[f"av_{name}"] = 0
-        params[f"ai_{name}"] = 0
-    run.run("stability.sp", params, name=f"stability_code{code}")
-    margins = {}
-    for name in names:
-        driver, load = (BUFFER_PROBE if name == "buffer" else PROBES[name])[3:]
-        voltage = run.raw(f"stab_v_{name}.raw", "ac")
-        current = run.raw(f"stab_i_{name}.raw", "ac")
-        frequency = np.real(voltage["frequency"])
-        voltage_loop = -voltage[f"v({driver})"] / voltage[f"v({load})"]
-        current_loop = measure.current_loop_gain(current[probe_current(name)])
-        crossings = measure.phase_margins(frequency, measure.loop_gain(voltage_loop, current_loop))
-        margins[name] = min(crossings)
-        note(f"code {code} loop {name}: " + ", ".join(
-            f"{margin:.1f} degrees at {crossing / 1e6:.1f} MHz" for margin, crossing in crossings))
-    return margins
-
-
 def bench_stability(run, corner):
     result = trimmed(run)
-    probe_cells(run.folder)
     worst_otra = []
     for code in sorted({result.code, 0, trim.LAST_CODE}):
-        margins = loop_margins(run, code)
-        for name, (margin, _) in margins.items():
+        margins = loops.margins(run, code)
+        for name, crossings in margins.items():
+            note(f"code {code} loop {name}: " + ", ".join(
+                f"{margin:.1f} degrees at {crossing / 1e6:.1f} MHz" for margin, crossing in crossings))
             if code == result.code:
-                say(f"pm_{name}_deg", margin)
-        worst_otra.append(measure.worst([(f"{name} code {code}", margins[name][0]) for name in PROBES]))
+                say(f"pm_{name}_deg", min(crossings)[0])
+        worst_otra.append(measure.worst([(f"{name} code {code}", min(margins[name])[0]) for name in loops.OTRA_LOOPS]))
         if code == result.code:
-            say("buffer_pm_deg", margins["buffer"][0])
+            say("buffer_pm_deg", min(margins["buffer"])[0])
     label, value = measure.worst(worst_otra)
     note(f"least OTRA margin: {label}")
     say("otra_pm_deg", value)

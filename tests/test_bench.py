@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from shelf_ladder import bench, measure, rawfile, spice
+from shelf_ladder import bench, loops, measure, rawfile, spice
 
 
 def test_code_pins():
@@ -23,20 +23,27 @@ def test_missing_header_fails(tmp_path):
 
 
 def test_probed_cells_break_every_loop(tmp_path):
-    print("probes at the seven OTRA outputs and the buffer's feedback")
+    print("probes at the seven OTRA outputs, the buffer's feedback and the gb buffer's gate")
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
     run = spice.RunFolder(tmp_path / "run", header, netlist)
-    bench.probe_cells(run.folder)
-    for name, (cell, instance, port, _, _) in bench.PROBES.items():
-        text = (run.folder / f"probed_{cell}.spice").read_text()
-        line = next(line for line in text.splitlines() if line.startswith(instance + " "))
-        assert line.split()[3] == f"{port}_drv"
-        assert f"vinj_{name} {port} {port}_drv" in text
+    loops.write_cells(run.folder)
+    for name, loop in loops.OUTPUT_LOOPS.items():
+        text = (run.folder / f"probed_{loop.cell}.spice").read_text()
+        line = next(line for line in text.splitlines() if line.startswith(loop.instance + " "))
+        assert line.split()[3] == f"{loop.port}_drv"
+        assert f"vinj_{name} {loop.port} {loop.port}_drv" in text
     top = (run.folder / "probed_shelf_ladder.spice").read_text()
     assert "xbuffer y3 buffer_fb vout" in top
+    assert "tune_gen_gb_buffer" in top
+    copy = (run.folder / "looped_0.spice").read_text()
+    assert copy.count(".subckt tune_gen_gb_buffer") == 1
+    assert "vinj_gb_buffer gbbuf_fb gbbuf" in copy
+    deck = loops.deck(run.folder / "cells_probed.spice")
+    assert deck.count("ac dec 20 1e4 3e9") == 2 * 8
+    assert deck.count("ac dec 20 1e4 1e9") == 1
 
 
 def test_unsettled_power_up_fails():
