@@ -423,6 +423,8 @@ def block_trim(condition):
 
 BLOCKS = {
     "inplace": lambda condition: inplace.block(condition, run_folder, say),
+    "saturation": lambda condition: inplace.block_saturation(condition, run_folder, say),
+    "offset": lambda condition: inplace.block_offset(condition, run_folder, say),
     "pair": block_pair,
     "pair_mismatch": block_pair_mismatch,
     "otra": block_otra,

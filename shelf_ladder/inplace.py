@@ -121,3 +121,69 @@ def block(condition, run_folder, say):
         total += 10 ** (figures["supply_gain_1mhz_db"] / 20)
     # the seven add nearly in phase, so their magnitudes bound the sum
     say(condition, "supply_gain_sum_1mhz_db", 20 * np.log10(total), "dB (magnitudes added)")
+
+
+# Headroom of every OTRA device at the THD peaks
+
+def otra_devices():
+    """(instance, model) of every transistor in the OTRA cell."""
+    text = (spice.CELLS / "otra.spice").read_text()
+    return re.findall(r"^(x\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__\w+fet\w*)", text, re.M)
+
+
+def saturation_saves():
+    saves = []
+    for _, (_, instance, section) in OTRAS.items():
+        for device, model in otra_devices():
+            for quantity in ("vds", "vdsat"):
+                saves.append(f"@m.xdut.xcore.{section}.{instance}.{device}.m{model}[{quantity}]")
+    return saves
+
+
+def block_saturation(condition, run_folder, say):
+    run = run_folder(condition, "saturation")
+    result = bench.trimmed(run)
+    frequency, gain = bench.response(run, result.code, from_source=True)
+    amplitude = bench.THD_PEAK_V / abs(measure.value_at(frequency, gain, 1e6))
+    saves = " ".join(["v(vout)"] + saturation_saves())
+    text = (spice.BENCHES / "thd.sp").read_text()
+    text = re.sub(r"\.control.*\.endc", f".control\nset num_threads=1\nsave {saves}\ntran 2n 8u 0 2n\n"
+                  f"write saturation.raw\n.endc", text, flags=re.S)
+    path = run.folder / "saturation.sp"
+    path.write_text(text)
+    run.run(path, dict(spice.code_params(result.code), amplitude=f"{amplitude:.6g}"), name="saturation")
+    wave = run.raw("saturation.raw", "tran")
+    margins = {}
+    for name in wave.variables:
+        match = re.match(r"v\(@m\.xdut\.xcore\.(\w+)\.(\w+)\.(x\w+)\.m\S+\[vds\]\)", name)
+        if not match:
+            continue
+        vds = np.abs(np.real(wave[name]))
+        vdsat = np.abs(np.real(wave[name.replace("[vds]", "[vdsat]")]))
+        margins[f"{match.group(1)}.{match.group(2)}.{match.group(3)}"] = float(np.min(vds - vdsat))
+    if not margins:
+        raise measure.MeasurementError("the run saved no OTRA operating points")
+    for rank, (device, margin) in enumerate(sorted(margins.items(), key=lambda item: item[1])[:8], 1):
+        say(condition, f"least_vds_margin_{rank}_v", margin, device)
+
+
+# Input offset of each OTRA in place, over fixed-seed mismatch samples
+
+def block_offset(condition, run_folder, say, samples=30):
+    offsets = {name: [] for name in OTRAS}
+    for seed in range(1, samples + 1):
+        run = run_folder(condition, "offset", seed, mismatch=True)
+        include = probed_cells(run.folder)
+        name, text = deck(include)
+        text = re.sub(r"ac dec 20 1e2 1e8", "op", text)
+        text = text.replace(f"write {name}.raw", f"write offset.raw")
+        path = run.folder / "offset.sp"
+        path.write_text(text)
+        run.run(path, spice.code_params(bench.DEFAULT_CODE), name="offset")
+        plot = run.raw("offset.raw")
+        for otra, (_, _, section) in OTRAS.items():
+            base = f"xdut.xcore.{section}"
+            difference = np.real(plot[f"v({base}.{otra}_p)"][0] - plot[f"v({base}.{otra}_n)"][0])
+            offsets[otra].append(float(difference))
+    for otra, values in offsets.items():
+        say(condition, f"{otra}_input_offset_sigma_mv", 1e3 * float(np.std(values, ddof=1)), f"mV over {samples} samples")
