@@ -425,6 +425,8 @@ BLOCKS = {
     "inplace": lambda condition: inplace.block(condition, run_folder, say),
     "saturation": lambda condition: inplace.block_saturation(condition, run_folder, say),
     "offset": lambda condition: inplace.block_offset(condition, run_folder, say),
+    "dummies": lambda condition: inplace.block_dummies(condition, run_folder, say),
+    "linear_pairs": lambda condition: inplace.block_linear_pairs(condition, run_folder, say),
     "pair": block_pair,
     "pair_mismatch": block_pair_mismatch,
     "otra": block_otra,

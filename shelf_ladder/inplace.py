@@ -187,3 +187,90 @@ def block_offset(condition, run_folder, say, samples=30):
             offsets[otra].append(float(difference))
     for otra, values in offsets.items():
         say(condition, f"{otra}_input_offset_sigma_mv", 1e3 * float(np.std(values, ddof=1)), f"mV over {samples} samples")
+
+
+# Even-order term of the filter with each dummy pair taken out in turn
+
+DUMMIES = {
+    # OTRA: (cell, dummy instance)
+    "c1_y": ("wave_c1", "xpair_y_dummy"),
+    "c1_b2": ("wave_c1", "xpair_b2_dummy"),
+    "l2_x": ("wave_l2", "xpair_x_dummy"),
+    "l2_b1": ("wave_l2", "xpair_b1_dummy"),
+    "l2_b2": ("wave_l2", "xpair_b2_dummy"),
+    "c3_b1": ("wave_c3", "xpair_b1_dummy"),
+}
+
+
+def thd_run(run, code, amplitude, include=None, name="thd"):
+    """Harmonics of the output for a run of the THD deck, optionally with other cells."""
+    text = (spice.BENCHES / "thd.sp").read_text()
+    if include:
+        text = text.replace(".include design.spice", f".include {include}")
+    text = text.replace("write thd.raw", f"write {name}.raw")
+    path = run.folder / f"{name}.sp"
+    path.write_text(text)
+    run.run(path, dict(spice.code_params(code), amplitude=f"{amplitude:.6g}"), name=name)
+    wave = run.raw(f"{name}.raw", "tran")
+    time, output = wave["time"], wave["v(vout)"]
+    first = abs(measure.tone(time, output, 1e6, 3e-6, 8e-6))
+    second = abs(measure.tone(time, output, 2e6, 3e-6, 8e-6))
+    return measure.thd_dbc(time, output, 1e6, 3e-6, 8e-6), float(measure.db(second / first))
+
+
+def thd_amplitude(run):
+    result = bench.trimmed(run)
+    frequency, gain = bench.response(run, result.code, from_source=True)
+    return result.code, bench.THD_PEAK_V / abs(measure.value_at(frequency, gain, 1e6))
+
+
+def block_dummies(condition, run_folder, say):
+    run = run_folder(condition, "dummies")
+    code, amplitude = thd_amplitude(run)
+    thd, hd2 = thd_run(run, code, amplitude)
+    say(condition, "all_dummies_thd_dbc", thd)
+    say(condition, "all_dummies_hd2_dbc", hd2)
+    for otra, (cell, dummy) in DUMMIES.items():
+        texts = {name: (spice.CELLS / f"{name}.spice").read_text() for name in spice.HIGHER_CELLS}
+        texts[cell], count = re.subn(rf"^{dummy}\s.*$", f"* {dummy} taken out", texts[cell], flags=re.M)
+        if count != 1:
+            raise spice.SimulationError(f"cannot find {dummy} in {cell}")
+        lines = [(run.folder / "design.spice").read_text().splitlines()[0]]
+        for name, text in texts.items():
+            path = run.folder / f"nodummy_{otra}_{name}.spice"
+            path.write_text(text)
+            lines.append(f".include {path}")
+        include = run.folder / f"nodummy_{otra}.spice"
+        include.write_text("\n".join(lines) + "\n")
+        thd, hd2 = thd_run(run, code, amplitude, include, name=f"thd_nodummy_{otra}")
+        say(condition, f"without_{otra}_dummy_thd_dbc", thd)
+        say(condition, f"without_{otra}_dummy_hd2_dbc", hd2)
+
+
+# The OTRAs' own distortion: pairs replaced by linear resistors into one input
+
+LINEAR_PAIR = """* pair replaced by a resistor into its a input, for the OTRAs' own distortion
+.subckt mosc_pair s p n ga gb b
+rdiff s p {rpair}
+.ends mosc_pair
+"""
+
+
+def block_linear_pairs(condition, run_folder, say):
+    run = run_folder(condition, "linear_pairs")
+    code, amplitude = thd_amplitude(run)
+    thd, hd2 = thd_run(run, code, amplitude)
+    say(condition, "real_pairs_thd_dbc", thd)
+    # the same filter whose OTRAs see only the difference current, at the trimmed pair conductance
+    result = bench.trimmed(run)
+    netlist = run.folder / "cells.spice"
+    original = netlist.read_text()
+    start = original.index(".subckt mosc_pair")
+    end = original.index(".ends mosc_pair") + len(".ends mosc_pair")
+    netlist.write_text(original[:start] + LINEAR_PAIR.replace("{rpair}", "5k") + original[end:])
+    try:
+        thd, hd2 = thd_run(run, result.code, amplitude, name="thd_linear")
+    finally:
+        netlist.write_text(original)
+    say(condition, "difference_current_only_thd_dbc", thd)
+    say(condition, "difference_current_only_hd2_dbc", hd2)
