@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from . import measure, spice, trim
+from . import loops, measure, noise, spice, trim
 
 TARGET_HZ = 4e6
 DEFAULT_CODE = 18
@@ -94,9 +94,7 @@ def bench_psrr(run, corner):
     wave = run.raw("psrr.raw", "tran")
     ripple = abs(measure.tone(wave["time"], wave["v(vout)"], 1e6, 3e-6, 8e-6))
     supply = abs(measure.tone(wave["time"], wave["v(vdd)"], 1e6, 3e-6, 8e-6))
-    if ripple == 0:
-        raise measure.MeasurementError("no ripple reached the output, which a real circuit cannot do")
-    say("psrr_db", float(measure.db(passband * supply / ripple)))
+    say("psrr_db", measure.psrr_db(passband, supply, ripple))
 
 
 def bench_noise(run, corner):
@@ -105,6 +103,12 @@ def bench_noise(run, corner):
     plot = run.raw("noise.raw", "noise")
     frequency = np.real(plot["frequency"])
     say("vn_uvrms", 1e6 * measure.integrated_noise(frequency, plot["onoise_spectrum"], *NOISE_BAND_HZ))
+    listing = (run.folder / "noise_breakdown.txt").read_text()
+    total, devices = noise.parse(listing)
+    for group, value in noise.grouped(devices, noise.block_of).items():
+        say("vn_" + re.sub(r"\W+", "_", group) + "_uvrms", 1e6 * value)
+    for line in noise.table(listing):
+        note(line)
 
 
 # Power-up: idle current and offset
@@ -133,6 +137,12 @@ def bench_idd(run, corner):
     wave = power_up(run, DEFAULT_CODE)
     current = -wave["i(vsupply)"]
     say("idd_ma", 1e3 * settled_mean(wave["time"], current, 0.01, "supply current", relative=True))
+    # the ports' own limits: vref 20 uA, vcm 1 uA, both taken out of the source
+    reference = -wave["i(vreference)"]
+    common = -wave["i(vcommon)"]
+    say("vref_ua", 1e6 * settled_mean(wave["time"], reference, 0.01, "vref current", relative=True))
+    say("vref_peak_ua", 1e6 * float(np.max(np.abs(reference))))
+    say("vcm_ua", 1e6 * settled_mean(wave["time"], common, 0.05e-6, "vcm current"))
 
 
 def bench_offset(run, corner):
@@ -156,9 +166,7 @@ def bench_function(run, corner):
             output = measure.tone(time, wave["v(vout)"], tone_hz, start, stop)
             source = measure.tone(time, wave["v(vin)"], tone_hz, start, stop)
             gains[tone_hz] = float(measure.db(output / source))
-        passband_margin = 0.5 - abs(gains[1e6])
-        stop_margin = gains[1e6] - gains[12e6] - 24.0
-        margins.append(min(passband_margin, stop_margin))
+        margins.append(measure.function_margin_db(gains[1e6], gains[12e6]))
         note(f"window {start * 1e6:.0f} us: 1 MHz {gains[1e6]:+.3f} dB, 12 MHz {gains[12e6] - gains[1e6]:+.2f} dB")
     if abs(margins[1] - margins[0]) > 0.05:
         raise measure.MeasurementError(f"the response has not settled: margin {margins[0]:.3f} then {margins[1]:.3f} dB")
@@ -167,91 +175,19 @@ def bench_function(run, corner):
 
 # Stability of every loop, broken in place
 
-PROBES = {
-    # name: (cell file, instance, output port, driver node, load node)
-    "c1_y": ("wave_c1", "xotra_y", "y", "xdut.xcore.xc1.y_drv", "xdut.xcore.y1"),
-    "c1_b2": ("wave_c1", "xotra_b2", "b2", "xdut.xcore.xc1.b2_drv", "xdut.xcore.b21"),
-    "l2_x": ("wave_l2", "xotra_x", "x", "xdut.xcore.xl2.x_drv", "xdut.xcore.x2"),
-    "l2_b1": ("wave_l2", "xotra_b1", "b1", "xdut.xcore.xl2.b1_drv", "xdut.xcore.b12"),
-    "l2_b2": ("wave_l2", "xotra_b2", "b2", "xdut.xcore.xl2.b2_drv", "xdut.xcore.b22"),
-    "c3_y": ("wave_c3", "xotra_y", "y", "xdut.xcore.xc3.y_drv", "xdut.y3"),
-    "c3_b1": ("wave_c3", "xotra_b1", "b1", "xdut.xcore.xc3.b1_drv", "xdut.xcore.b13"),
-}
-BUFFER_PROBE = ("shelf_ladder", "xbuffer", "vout", "vout", "xdut.buffer_fb")
-
-
-def probe_cells(folder):
-    """Write copies of the higher cells with a probe at every loop's break."""
-    texts = {cell: (spice.CELLS / f"{cell}.spice").read_text() for cell in spice.HIGHER_CELLS}
-    for name, (cell, instance, port, _, _) in PROBES.items():
-        pattern = re.compile(rf"^({instance}\s+\S+\s+\S+\s+){port}(\s)", re.M)
-        text, count = pattern.subn(rf"\g<1>{port}_drv\g<2>", texts[cell])
-        if count != 1:
-            raise spice.SimulationError(f"cannot find the output of {instance} in {cell}")
-        probe = (f"vinj_{name} {port} {port}_drv dc 0 ac {{av_{name}}}\n"
-                 f"iinj_{name} 0 {port}_drv dc 0 ac {{ai_{name}}}\n")
-        texts[cell] = text.replace(f".ends {cell}", probe + f".ends {cell}")
-    cell, instance, _, _, _ = BUFFER_PROBE
-    pattern = re.compile(rf"^({instance}\s+\S+\s+)vout(\s+vout\s)", re.M)
-    text, count = pattern.subn(r"\g<1>buffer_fb\g<2>", texts[cell])
-    if count != 1:
-        raise spice.SimulationError("cannot find the buffer's feedback in shelf_ladder")
-    probe = "vinj_buffer buffer_fb vout dc 0 ac {av_buffer}\niinj_buffer 0 vout dc 0 ac {ai_buffer}\n"
-    texts[cell] = text.replace(f".ends {cell}", probe + f".ends {cell}")
-
-    netlist = (folder / "design.spice").read_text().splitlines()[0]
-    lines = [netlist]
-    for cell, text in texts.items():
-        path = folder / f"probed_{cell}.spice"
-        path.write_text(text)
-        lines.append(f".include {path}")
-    (folder / "cells_probed.spice").write_text("\n".join(lines) + "\n")
-
-
-def probe_current(name):
-    if name == "buffer":
-        return "i(v.xdut.vinj_buffer)"
-    cell, _, _, _, _ = PROBES[name]
-    section = {"wave_c1": "xc1", "wave_l2": "xl2", "wave_c3": "xc3"}[cell]
-    return f"i(v.xdut.xcore.{section}.vinj_{name})"
-
-
-def loop_margins(run, code):
-    """Phase margin of each loop at one code, from double injection."""
-    names = list(PROBES) + ["buffer"]
-    params = dict(spice.code_params(code))
-    for name in names:
-        params[f"av_{name}"] = 0
-        params[f"ai_{name}"] = 0
-    run.run("stability.sp", params, name=f"stability_code{code}")
-    margins = {}
-    for name in names:
-        driver, load = (BUFFER_PROBE if name == "buffer" else PROBES[name])[3:]
-        voltage = run.raw(f"stab_v_{name}.raw", "ac")
-        current = run.raw(f"stab_i_{name}.raw", "ac")
-        frequency = np.real(voltage["frequency"])
-        voltage_loop = -voltage[f"v({driver})"] / voltage[f"v({load})"]
-        # current from the driver node into the load through the probe
-        into_load = -current[probe_current(name)]
-        current_loop = (1.0 - into_load) / into_load
-        margin, crossing = measure.phase_margin(frequency, measure.loop_gain(voltage_loop, current_loop))
-        margins[name] = (margin, crossing)
-        note(f"code {code} loop {name}: {margin:.1f} degrees at {crossing / 1e6:.1f} MHz")
-    return margins
-
-
 def bench_stability(run, corner):
     result = trimmed(run)
-    probe_cells(run.folder)
     worst_otra = []
     for code in sorted({result.code, 0, trim.LAST_CODE}):
-        margins = loop_margins(run, code)
-        for name, (margin, _) in margins.items():
+        margins = loops.margins(run, code)
+        for name, crossings in margins.items():
+            note(f"code {code} loop {name}: " + ", ".join(
+                f"{margin:.1f} degrees at {crossing / 1e6:.1f} MHz" for margin, crossing in crossings))
             if code == result.code:
-                say(f"pm_{name}_deg", margin)
-        worst_otra.append(measure.worst([(f"{name} code {code}", margins[name][0]) for name in PROBES]))
+                say(f"pm_{name}_deg", min(crossings)[0])
+        worst_otra.append(measure.worst([(f"{name} code {code}", min(margins[name])[0]) for name in loops.OTRA_LOOPS]))
         if code == result.code:
-            say("buffer_pm_deg", margins["buffer"][0])
+            say("buffer_pm_deg", min(margins["buffer"])[0])
     label, value = measure.worst(worst_otra)
     note(f"least OTRA margin: {label}")
     say("otra_pm_deg", value)
