@@ -256,6 +256,12 @@ def block_otra(condition):
     direct = supply["v(out)"] - through_p * supply["i(vprobe_p)"] - through_n * supply["i(vprobe_n)"]
     say(condition, "otra_supply_gain_1mhz_db", measure.gain_db(frequency, direct, 1e6), "dB")
 
+    # read the noise before the swing run, which clears the raw files
+    noise = run.raw("otra_noise.raw", "noise")
+    noise_frequency = np.real(noise["frequency"])
+    output = abs(measure.value_at(noise_frequency, noise["onoise_spectrum"], 1e6))
+    say(condition, "otra_current_noise_pa", 1e12 * output / abs(measure.value_at(frequency, through_p, 1e6)), "pA/rtHz")
+
     # save every device's Vds and Vdsat for the swing run
     devices = re.findall(r"^(x\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__\w+fet\w*)",
                          (spice.CELLS / "otra.spice").read_text(), re.M)
@@ -266,11 +272,6 @@ def block_otra(condition):
     margins = saturation_margins(run.raw("otra_swing.raw", "tran"))
     for rank, (device, margin) in enumerate(sorted(margins.items(), key=lambda item: item[1])[:3], 1):
         say(condition, f"otra_vds_margin_{rank}_v", margin, f"V ({device}) over the THD swing")
-
-    noise = run.raw("otra_noise.raw", "noise")
-    noise_frequency = np.real(noise["frequency"])
-    output = abs(measure.value_at(noise_frequency, noise["onoise_spectrum"], 1e6))
-    say(condition, "otra_current_noise_pa", 1e12 * output / abs(measure.value_at(frequency, through_p, 1e6)), "pA/rtHz")
 
 
 # Blocks from their own decks

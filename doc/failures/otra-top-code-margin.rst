@@ -13,6 +13,14 @@ for code 31 slows the summers at the trimmed code, and the stopband
 attenuation falls below 24 dB, because the summers' own pole at G over Cp
 comes down towards 12 MHz.
 
-This is open. It needs second poles above about 100 MHz, which means a
-faster output stage or mirror, before the Miller capacitor can be sized for
-code 31.
+With the class-AB output stage of otra-output-stage-linearity.rst the
+output stage's gm is about 5 mS, and the summers' zero resistor came down
+from 7.1 to 3.5 kohm; at 7.1 kohm the higher gm gave a second crossing near
+100 MHz with a negative margin. The c3 integrator, which also drives the
+output buffer, has a Miller side of 18 um and a 1.2 kohm zero. The first
+crossings at code 31 are now 55.8 degrees or more at tt and 42 to 44 degrees
+for the summers at fast_hot, where code 12 is the trimmed code and code 31
+is about 1.9 times its G.
+
+This is open at fast_hot, and the loops also cross again between 155 and
+190 MHz at tt code 0 and at fast_hot (see otra-helper-ringing.rst).
