@@ -12,6 +12,13 @@ The helper's gate sits on a diode that carries well under 1 uA, about
 couple every output into the gate lines and back into the inputs.
 
 A 0.2 pF capacitor from the helper gate to vdd holds the gate above about
-4 MHz and removes the crossings in the bench with resistive gate lines. It
-slows the helper's turn-on, which cost about 4 dB of THD at tt in a
-development run with ideal gate lines; 0.45 pF cost 8 dB.
+4 MHz and removes the crossings in the bench with resistive gate lines and
+at the trimmed code at tt. It slows the helper's turn-on, which cost about
+4 dB of THD at tt in a development run with ideal gate lines; 0.45 pF cost
+8 dB.
+
+This is open. With the real gate lines the loops still cross between 157
+and 179 MHz at tt code 0, down to -133 degrees, and between 184 and 191 MHz
+at fast_hot, down to 10 degrees at code 31. The helper gate needs a lower
+impedance at rest, for example a standing diode current with a smaller
+helper ratio, rather than more capacitance.

@@ -36,8 +36,9 @@ gate before it conducts.
 
 The helper's idle current is the difference of two nearly equal currents,
 the copy and the 19 uA source, and over the corners it runs from zero at
-slow_cold to about 60 uA at fast_hot. The THD bench gives -30.5 dBc at tt,
--18.6 dBc at slow_cold and -35.4 dBc at fast_hot.
+slow_cold to about 60 uA at fast_hot. With a 0.2 pF capacitor on the
+helper gate (otra-helper-ringing.rst) the THD bench gives -30.0 dBc at tt,
+-18.1 dBc at slow_cold and -41.1 dBc at fast_hot.
 
 This is open. The helper's threshold must come from the pull node itself,
 so that it tracks the point where the pull device turns off, and each of
