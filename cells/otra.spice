@@ -1,5 +1,5 @@
 * Operational transresistance amplifier
-.subckt otra inp inn out vcm ib vdd vss miller_side=20 rz_l=7
+.subckt otra inp inn out vcm ib vdd vss miller_side=21 rz_l=4
 
 * Bias from the 10 uA reference
 xref ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -89,10 +89,14 @@ xhelp_cap hlp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xhelp out hlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Miller compensation
-* A side of 20 um, 0.8 pF, gives the summers 50 degrees or more at every
-* corner. Integrators pass their own side.
+* A side of 21 um, 0.88 pF, gives the summers 50 degrees or more at every
+* corner and code (58 degrees at fast_hot, code 31); a larger side takes the
+* summers' bandwidth that the stopband needs at 12 MHz. Integrators pass
+* their own side.
 xmiller gain miller_r sky130_fd_pr__cap_mim_m3_1 w={miller_side} l={miller_side}
-* 3.5 kohm at l = 7, a left-half-plane zero near the second poles
+* 2.4 kohm at l = 4, a left-half-plane zero near the second poles; above
+* the zero the transresistance flattens at about this resistance, and with
+* 3.8 kohm the summers' loops rose back through unity near 150 MHz
 xmiller_zero miller_r out vss sky130_fd_pr__res_high_po w=0.69 l={rz_l}
 
 * Common-mode clamps

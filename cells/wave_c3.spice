@@ -4,11 +4,11 @@
 * Integrator: y = a1 / (1 + s tau), tau = 1 / (2 w0)
 * Its a2 wave is zero, so it has no pair for a2 and its inputs balance
 * without a dummy.
-* A Miller capacitor of side 18 um with a 1.2 kohm zero keeps the loop
+* A Miller capacitor of side 18 um with a 1.0 kohm zero keeps the loop
 * through the integrating capacitor below unity gain before the OTRA's
 * second poles. This OTRA also drives the output buffer, so it needs more
 * than the c1 integrator.
-xotra_y py ny y vcm ib_y vdd vss otra miller_side=18 rz_l=2
+xotra_y py ny y vcm ib_y vdd vss otra miller_side=18 rz_l=1
 xpair_y_a1 a1 py ny ga gb vcm mosc_pair
 xpair_y_fb y ny py ga gb vcm mosc_pair
 * tau G less the transresistance capacitance of the OTRA, 0.8 pF; the

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, inplace, measure, rawfile, spice
+from . import bench, inplace, measure, noise, rawfile, spice
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
@@ -228,6 +228,10 @@ def block_pair_mismatch(condition, samples=20):
 
 # OTRA in place
 
+# the otra deck's default pair conductance at each input (rpair)
+RPAIR_OHM = 690.0
+
+
 def block_otra(condition):
     run = run_folder(condition, "otra")
     va, vb = gate_voltages()
@@ -257,10 +261,21 @@ def block_otra(condition):
     say(condition, "otra_supply_gain_1mhz_db", measure.gain_db(frequency, direct, 1e6), "dB")
 
     # read the noise before the swing run, which clears the raw files
-    noise = run.raw("otra_noise.raw", "noise")
-    noise_frequency = np.real(noise["frequency"])
-    output = abs(measure.value_at(noise_frequency, noise["onoise_spectrum"], 1e6))
-    say(condition, "otra_current_noise_pa", 1e12 * output / abs(measure.value_at(frequency, through_p, 1e6)), "pA/rtHz")
+    spectrum = run.raw("otra_noise.raw", "noise")
+    noise_frequency = np.real(spectrum["frequency"])
+    output = abs(measure.value_at(noise_frequency, spectrum["onoise_spectrum"], 1e6))
+    rm_1mhz = abs(measure.value_at(frequency, through_p, 1e6))
+    say(condition, "otra_current_noise_pa", 1e12 * output / rm_1mhz, "pA/rtHz")
+    # shares by role, referred to one input: V in 1 kHz at the output over Rm
+    _, devices, unreadable = noise.parse_listing((run.folder / "otra_noise_breakdown.txt").read_text())
+    if unreadable:
+        raise measure.MeasurementError(f"unreadable noise parts: {', '.join(unreadable)}")
+    for role, value in noise.grouped(devices, noise.role_of).items():
+        density = value / np.sqrt(1e3) / rm_1mhz
+        say(condition, "otra_noise_" + re.sub(r"\W+", "_", role.lower()) + "_pa", 1e12 * density, "pA/rtHz at 1 MHz")
+        if role == "sensing":
+            # the sensing devices' voltage noise drives the pairs' conductance
+            say(condition, "otra_noise_sensing_nv", 1e9 * density * RPAIR_OHM / np.sqrt(2), "nV/rtHz each")
 
     # save every device's Vds and Vdsat for the swing run
     devices = re.findall(r"^(x\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__\w+fet\w*)",

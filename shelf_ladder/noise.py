@@ -8,6 +8,7 @@ and sums the squares by block.
 
 import argparse
 import collections
+import math
 import re
 import sys
 
@@ -20,10 +21,16 @@ OTRA = re.compile(r"\.x(c1|l2|c3)\.xotra_(\w+?)\.(x\w+)")
 SECTION = re.compile(r"\.x(c1|l2|c3)\.(xpair\w+)")
 
 
-def parse(text):
-    """Total and device contributions (V rms) from the text of 'print all'."""
+def parse_listing(text):
+    """Total, device contributions (V rms) and unreadable parts from the text of 'print all'.
+
+    ngspice can return nan for one part of a device (seen for the body
+    resistance rbdb of one tune_gen device). Such a device's contribution is
+    the root sum of squares of its readable parts, and the nan part is
+    listed as unreadable; a device with no readable part fails.
+    """
     total = None
-    devices = {}
+    entries = {}
     for match in LINE.finditer(text):
         name, value = match.group(1), match.group(2)
         try:
@@ -33,17 +40,35 @@ def parse(text):
         if name == "":
             total = value
             continue
-        name = name.lstrip("._")
-        if PART.search(name):
-            continue
-        devices[name] = value
+        entries[name.lstrip("._")] = value
     if total is None:
         raise MeasurementError("the listing holds no onoise_total")
+    devices = {name: value for name, value in entries.items() if not PART.search(name)}
     if not devices:
         raise MeasurementError("the listing holds no device contributions")
+    unreadable = []
+    for name, value in devices.items():
+        if math.isfinite(value):
+            continue
+        parts = {part: entries[part] for part in entries if part.startswith(name + ".") and PART.search(part)}
+        readable = [part for part in parts.values() if math.isfinite(part)]
+        if not readable:
+            raise MeasurementError(f"the noise of {name} is {value} and it has no readable part")
+        unreadable += [part for part, figure in parts.items() if not math.isfinite(figure)]
+        devices[name] = sum(part ** 2 for part in readable) ** 0.5
     parts = sum(value ** 2 for value in devices.values()) ** 0.5
+    if not math.isfinite(total):
+        if not unreadable:
+            raise MeasurementError(f"the total is {total} and no device part is unreadable")
+        total = parts
     if abs(parts - total) > 0.01 * total:
         raise MeasurementError(f"the device contributions add to {parts:.4g} V, not the total {total:.4g} V")
+    return total, devices, unreadable
+
+
+def parse(text):
+    """Total and device contributions (V rms) from the text of 'print all'."""
+    total, devices, _ = parse_listing(text)
     return total, devices
 
 
@@ -70,6 +95,35 @@ def device_of(name):
     return re.sub(r"_[pn]$", "", device)
 
 
+# The OTRA's devices by role, for the budget lines of the input stage: the
+# sensing devices hold each input at vcm, the returns carry their current
+# back, the clamps are the class-AB shunt devices, the copies form the
+# current difference.
+ROLES = {
+    "sensing": ("xcg", "xreplica", "xreplica_src"),
+    "return": ("xret",),
+    "class-AB": ("xclamp_np", "xclamp_nn", "xclamp_pp", "xclamp_pn", "xcm"),
+    "copies": ("xmir", "xmir_out", "xmir_cas", "xmir_out_cas", "xcas"),
+    "output stage": ("xpush", "xpull", "xpush_copy", "xcopy_diode", "xcopy_mirror",
+                     "xpull_src", "xpull_diode", "xhelp"),
+    "bias": ("xref", "xref_copy", "xpref", "xcasb", "xcasb_src", "xpcb", "xpcb_sink", "xvcm_sink"),
+    "compensation": ("xmiller_zero",),
+}
+ONE_OTRA = re.compile(r"\.xotra\.(x\w+?)\.")
+
+
+def role_of(name):
+    """The role of a device of the one-OTRA bench, or 'unassigned'."""
+    match = ONE_OTRA.search(name)
+    if not match:
+        return "bench"
+    device = re.sub(r"_[pn]$", "", match.group(1))
+    for role, devices in ROLES.items():
+        if device in devices or any(device.startswith(prefix + "_") for prefix in devices if prefix in ("xcm", "xhelp")):
+            return role
+    return "unassigned"
+
+
 def grouped(devices, key):
     sums = collections.defaultdict(float)
     for name, value in devices.items():
@@ -81,8 +135,10 @@ def grouped(devices, key):
 
 def table(text):
     """Lines of the breakdown by block, then by OTRA device kind, in uV rms."""
-    total, devices = parse(text)
+    total, devices, unreadable = parse_listing(text)
     lines = [f"total {1e6 * total:.1f} uVrms"]
+    for part in unreadable:
+        lines.append(f"  unreadable: {part} is nan in the listing and is left out of its device")
     otras = {}
     for group, value in grouped(devices, block_of).items():
         if group.startswith("otra "):

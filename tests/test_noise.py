@@ -48,3 +48,32 @@ def test_garbled_figure_fails():
 def test_empty_listing_fails():
     with pytest.raises(MeasurementError):
         noise.parse("")
+
+
+NAN_PART = """onoise_total = -nan
+onoise_total.m.xdut.xtune.xbuf_in.msky130_fd_pr__nfet_01v8_lvt = -nan
+onoise_total.m.xdut.xtune.xbuf_in.msky130_fd_pr__nfet_01v8_lvt.id = 3.000000e-04
+onoise_total.m.xdut.xtune.xbuf_in.msky130_fd_pr__nfet_01v8_lvt.1overf = 4.000000e-04
+onoise_total.m.xdut.xtune.xbuf_in.msky130_fd_pr__nfet_01v8_lvt.rbdb = -nan
+onoise_total.m.xdut.xcore.xl2.xpair_x_a1.xa.msky130_fd_pr__nfet_01v8_lvt = 0.000000e+00
+"""
+
+
+def test_a_nan_part_is_listed_and_left_out():
+    print("300 and 400 uV of readable parts make 500 uV; the nan part is named")
+    total, devices, unreadable = noise.parse_listing(NAN_PART)
+    assert total == pytest.approx(5e-4)
+    assert devices["m.xdut.xtune.xbuf_in.msky130_fd_pr__nfet_01v8_lvt"] == pytest.approx(5e-4)
+    assert unreadable == ["m.xdut.xtune.xbuf_in.msky130_fd_pr__nfet_01v8_lvt.rbdb"]
+    assert any("unreadable" in line and "rbdb" in line for line in noise.table(NAN_PART))
+
+
+def test_a_device_with_no_readable_part_fails():
+    listing = NAN_PART.replace("= 3.000000e-04", "= nan").replace("= 4.000000e-04", "= nan")
+    with pytest.raises(MeasurementError):
+        noise.parse_listing(listing)
+
+
+def test_a_nan_total_with_every_part_readable_fails():
+    with pytest.raises(MeasurementError):
+        noise.parse_listing(LISTING.replace("onoise_total = 4.582576e-04", "onoise_total = nan"))

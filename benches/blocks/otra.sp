@@ -36,9 +36,15 @@ xotra inp inn out vcm ib vdd 0 otra
 .control
 set num_threads=1
 
+* Every device's output noise in 1 kHz at 1 MHz, for the shares by role
+noise v(out) iinject_p lin 2 0.9995e6 1.0005e6 1
+setplot noise2
+print all > otra_noise_breakdown.txt
+setplot const
+
 * Input-referred current noise, loop open
 noise v(out) iinject_p dec 20 1e4 1e8
-setplot noise1
+setplot noise3
 write otra_noise.raw onoise_spectrum inoise_spectrum
 setplot const
 
