@@ -19,6 +19,8 @@ REFERENCE_HZ = 1e5
 STOP_HZ = 12e6
 THD_PEAK_V = 0.15
 NOISE_BAND_HZ = (1e4, 8e6)
+# output content beside the ripple tone that the psrr bench still accepts
+PSRR_REST_V = 1e-3
 SETTLED_WINDOWS_S = ((30e-6, 32e-6), (38e-6, 40e-6))
 
 
@@ -94,6 +96,12 @@ def bench_psrr(run, corner):
     wave = run.raw("psrr.raw", "tran")
     ripple = abs(measure.tone(wave["time"], wave["v(vout)"], 1e6, 3e-6, 8e-6))
     supply = abs(measure.tone(wave["time"], wave["v(vdd)"], 1e6, 3e-6, 8e-6))
+    # an oscillating filter would give a plausible ripple tone, so the rest
+    # of the output must be small beside it
+    rest = measure.residual_rms(wave["time"], wave["v(vout)"], 1e6, 3e-6, 8e-6)
+    if rest > max(PSRR_REST_V, 0.25 * ripple):
+        raise measure.MeasurementError(f"the output holds {1e3 * rest:.3g} mV rms beside the "
+                                       f"{1e3 * ripple:.3g} mV ripple tone: it oscillates or has not settled")
     say("psrr_db", measure.psrr_db(passband, supply, ripple))
 
 

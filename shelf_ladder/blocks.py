@@ -437,6 +437,8 @@ def block_trim(condition):
     say(condition, "default_code_corner_mhz", bench.corner_hz(run, bench.DEFAULT_CODE) / 1e6, "MHz")
 
 
+CROSSING_BLOCKS = ["trim", "pair", "otra", "bias", "tune_gen", "out_buffer"]
+
 BLOCKS = {
     "inplace": lambda condition: inplace.block(condition, run_folder, say),
     "saturation": lambda condition: inplace.block_saturation(condition, run_folder, say),
@@ -458,11 +460,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", nargs="*", default=[])
     parser.add_argument("--crossings", action="store_true")
-    parser.add_argument("--blocks", nargs="*", default=list(BLOCKS))
+    parser.add_argument("--blocks", nargs="*")
     args = parser.parse_args(argv)
-    conditions = [CORNERS[name] for name in args.corners]
+    known = {**CORNERS, **CROSSINGS}
+    unknown = [name for name in args.corners if name not in known]
+    if unknown:
+        parser.error(f"unknown corner or crossing: {', '.join(unknown)}")
+    conditions = [known[name] for name in args.corners]
     if args.crossings:
         conditions += list(CROSSINGS.values())
+    if args.blocks is None:
+        # each block's shortest bench at the crossings, every bench at the corners
+        args.blocks = CROSSING_BLOCKS if args.crossings else list(BLOCKS)
     failures = 0
     for condition in conditions:
         for name in args.blocks:

@@ -79,6 +79,16 @@ def tone(time, signal, frequency, start, stop, points=4096):
     return 2.0 * np.mean(values * np.exp(-2j * np.pi * frequency * grid))
 
 
+def residual_rms(time, signal, frequency, start, stop, harmonics=9, points=4096):
+    """RMS of what is left after the mean, one tone and its harmonics are taken out."""
+    grid, values = resample(time, signal, start, stop, points)
+    values = values - np.mean(values)
+    for order in range(1, harmonics + 1):
+        amplitude = tone(time, signal, order * frequency, start, stop, points)
+        values = values - np.real(amplitude * np.exp(2j * np.pi * order * frequency * grid))
+    return float(np.sqrt(np.mean(values ** 2)))
+
+
 def thd_dbc(time, signal, fundamental, start, stop, harmonics=9, points=8192):
     """Total harmonic distortion relative to the fundamental, harmonics 2 to harmonics."""
     first = abs(tone(time, signal, fundamental, start, stop, points))

@@ -222,3 +222,17 @@ def test_single_crossing_agrees_with_phase_margin():
     loop = single_pole_loop(1000, 1e5, 1e8, frequency)
     (margin, crossing), = measure.phase_margins(frequency, loop)
     assert (margin, crossing) == pytest.approx(measure.phase_margin(frequency, loop), rel=1e-9)
+
+
+def test_residual_is_small_for_a_tone_with_harmonics():
+    print("1 MHz at 10 mV with 1 mV of its third harmonic leaves almost nothing")
+    time = np.linspace(0, 10e-6, 20001)
+    wave = 0.5 + 0.01 * np.sin(2 * np.pi * 1e6 * time) + 0.001 * np.cos(2 * np.pi * 3e6 * time)
+    assert measure.residual_rms(time, wave, 1e6, 3e-6, 8e-6) < 1e-5
+
+
+def test_residual_finds_an_oscillation_beside_the_tone():
+    print("a 70.3 MHz oscillation of 20 mV peak gives about 14 mV rms beside the tone")
+    time = np.linspace(0, 10e-6, 200001)
+    wave = 0.5 + 0.001 * np.sin(2 * np.pi * 1e6 * time) + 0.02 * np.sin(2 * np.pi * 70.3e6 * time)
+    assert measure.residual_rms(time, wave, 1e6, 3e-6, 8e-6) == pytest.approx(0.02 / np.sqrt(2), rel=0.05)
