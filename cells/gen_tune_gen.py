@@ -41,7 +41,7 @@ BUFFER_OUT = (2.0, 4.0)
 # Line isolation and decoupling
 ISOLATION = 20e3
 DECAP_SIDE = 30.0
-DECAP_COUNT = 4
+DECAP_COUNT = 22
 GB_TRIM_SIDE = 34.0
 MIM_AREA_CAP = 2e-15
 MIM_EDGE = 0.15
@@ -316,8 +316,9 @@ def isolation_lines():
 def decap_lines():
     total = DECAP_COUNT * mim_value(DECAP_SIDE)
     lines = ["* decoupling",
-             f"* {DECAP_COUNT} squares of {DECAP_SIDE:g} um per line, {total * 1e12:.1f} pF beside "
-             "the 47 pF of filter gates"]
+             f"* {DECAP_COUNT} squares of {DECAP_SIDE:g} um per line, {total * 1e12:.1f} pF against "
+             "about 24 pF of filter gates on each line. With 7 pF the lines followed the common part",
+             "* of the signals coupled through the gates, and the whole filter rang near 170 MHz."]
     for line in ("ga", "gb"):
         for index in range(DECAP_COUNT):
             lines.append(mim(f"xc{line}{index}", line, "vss", DECAP_SIDE))

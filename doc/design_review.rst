@@ -155,3 +155,171 @@ Cases of the second review
        cap high, trims to 4.0 MHz at code 29; ff at 85 C and 1.62 V takes
        code 28. Two codes of range are left.
      - ``make crossings`` prints the code reached at every crossing.
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut was measured at tt and traced by device: a per-device noise
+breakdown, per-block supply splits and ideal-part swaps. Its findings led
+to a Vt-tracking gate line, a 5 kohm ladder and a new OTRA. The figures in
+the fix column come from the schematic in the sign-off run and the block
+run listed in the page Measurements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - FC-1
+     - The fixed Vb gives kappa of 5 to 7, so the pairs' common current sets
+       the noise (909 uVrms) and the supply current (2.83 mA).
+     - breaks noise, supply_current
+     - gb now comes from an nfet_01v8_lvt replica at vcm + Vt + «vov» V,
+       and the string runs from vref down to gb. Supply current is
+       «idd_tt» mA. Noise is «noise_tt», «noise_sc» and «noise_fh» uVrms at
+       tt, slow_cold and fast_hot, still over 300 uVrms (see FC-2).
+     - noise and supply_current rows; ``tune_gen`` block prints
+       Vb - vcm - Vt. The planted fault of the replica's source on vss waits
+       for the noise and thd rows.
+   * - FC-2
+     - The class-A input stage gives about 10 pA/rtHz per OTRA.
+     - breaks noise
+     - Not closed. The OTRA keeps common-gate inputs, now at 41 uA in weak
+       inversion with resistor returns. Its sensing devices give
+       «sense_nv» nV/rtHz each (3.5 nV/rtHz asked), but the PMOS mirror that
+       forms the current difference still carries the input current and
+       gives «copies_pa» pA/rtHz, against 2 pA/rtHz for copies, returns and
+       class-AB devices together. Three class-AB input stages were built and
+       fell short (failure notes "OTRA with a catch mirror rings above 50 MHz",
+       "Floating-pair output stage leaves too little transresistance" and "Folded OTRA runs out of headroom at slow_cold").
+     - noise rows; ``otra`` block prints the shares of the sensing devices,
+       returns, class-AB clamps, copies and output stage at every corner.
+   * - FC-3
+     - The output stage cuts off at the THD peaks and the class-A inputs
+       take the common current.
+     - breaks thd, thd_mismatch
+     - Not closed. The class-AB output stage with a sourcing helper no
+       longer cuts off, but THD is «thd_tt», «thd_sc» and «thd_fh» dBc. With
+       linear resistors in place of the pairs the OTRAs alone give
+       «linear_thd» dBc at tt.
+     - thd rows; ``linear_pairs`` block (OTRA distortion with the difference
+       current only); ``pair_crossings`` block.
+   * - FC-4
+     - The dummy pairs add noise and conductance at every input.
+     - noise
+     - Dummies and balancing capacitors stay, because the common-gate input
+       measures about 1 kohm at 2 MHz, over the 30 ohm that dropping a dummy
+       needs and the 300 ohm budget.
+     - ``inplace`` block (input impedance at 2 MHz of each input);
+       ``dummies`` block (even-order term without each dummy).
+   * - FC-5
+     - The push device's gate follows the quiet output, so supply ripple
+       appears as its Vsg.
+     - breaks psrr
+     - Not closed. psrr is «psrr_tt» dB at tt. Each OTRA in place passes
+       -24 to -52 dB of supply to the output against -45 dB. Cascode
+       compensation on the NMOS cascode source met the supply budget but
+       made the loops ring near 90 to 190 MHz (failure note "OTRA supply rejection through the Miller capacitor").
+     - psrr rows; ``inplace`` block prints each OTRA's supply gain. The
+       planted fault of the Miller capacitor back on the gain node waits for
+       the psrr row.
+   * - FC-6
+     - Cp carries most of each integrator's time constant.
+     - erodes corner, attenuation, the model
+     - Not closed. Cp in place is 1.10, 1.57 and 1.51 pF in the c1, l2 and
+       c3 integrators at tt, over the 15 % of tau G that the plan allows.
+       The trim takes up the corner, and the stopband is the row that
+       suffers (attenuation at slow_cold).
+     - ``inplace`` block prints Cp of every OTRA at every corner.
+   * - FC-7
+     - The class-A sinks' mismatch sets a 99 mV offset and the mismatch rows.
+     - breaks gain_mismatch, thd_mismatch
+     - Input offset is 0.73 to 1.10 mV sigma per OTRA at tt (1 mV asked).
+       gain_mismatch is still «gm_range» dB over 10 samples.
+     - mismatch rows; ``offset`` block over 30 fixed-seed samples.
+   * - FC-8
+     - Mirror boosters leave the mirror in triode at fast_hot.
+     - breaks gain, function at fast_hot
+     - The boosters are gone and the gain row is met at every corner. At the
+       THD peaks the helper sources (up to 0.14 V) and the clamp drive
+       devices (up to 0.075 V) still leave saturation, against the 50 mV
+       margin asked.
+     - ``saturation`` block prints the least margin by device.
+   * - FC-9
+     - The regulated-cascode boosters had no stability check.
+     - the specification asks for every loop
+     - The boosters are gone. The stability bench names the seven OTRA
+       outputs, the output buffer and the gb buffer at codes 0, chosen and
+       31, with every unity crossing. The common-mode clamp loops inside each
+       OTRA are not broken yet.
+     - Stability bench. The clamp loops are listed in signoff/pending.
+   * - FC-10
+     - The measurement code had no known-answer tests.
+     - a wrong figure would pass
+     - Tests for the function margin, PSRR referral, probe sign, settling,
+       every crossing, the trim code and stale raw files.
+     - pytest
+   * - FC-11
+     - The planted fault aimed at the slowest bench.
+     - CI time
+     - The swapped-gate fault now fails the ac bench's corner row.
+     - The fault's row.
+   * - FC-12
+     - CI could not install its tools and the documents were stale.
+     - CI fails unclearly
+     - .ci/run installs make, Python and pip with apt and fails with its own
+       message on a missing ngspice 45, signoff or kit. The documents quote
+       the runs named in them.
+     - .ci/run on a clean clone.
+   * - FC-13
+     - vcm took 5 uA through the dummy pairs and vref peaked at 52 uA.
+     - port limits
+     - vref takes «vref_ua» uA steady and peaks at «vref_peak» uA on the
+       1 us ramp, over the 20 uA planned. vcm takes «vcm_ua» uA at tt, mostly
+       the OTRAs' replica and cascode bias that return through it.
+     - ``idd`` bench prints both, ``startup`` bench the vref peak.
+
+Findings of the review of the revised plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - RV-1
+     - A flipped-voltage-follower input puts its sensing current through
+       the shunt and its copy.
+     - breaks noise
+     - The sensing current returns through its own resistor, uncopied. The
+       clamps, the class-AB devices of this OTRA, idle off and give
+       «clamp_pa» pA/rtHz. The mirror still carries the sensing current
+       (FC-2).
+     - ``otra`` block prints the shares by role at every corner.
+   * - RV-2
+     - Noise was budgeted at tt only.
+     - breaks noise at slow_cold and fast_hot
+     - Noise is measured at every corner with its breakdown by block and
+       OTRA device in the page Measurements.
+     - noise rows.
+   * - RV-3
+     - A class-AB input cannot hold 50 ohm at 2 MHz and stay stable.
+     - breaks thd or otra_stability
+     - The dummies stay (FC-4). The common-gate input has no local loop at
+       its input, so there is no loop margin to sweep over the input
+       current; the clamp loops are not swept yet.
+     - Listed in signoff/pending.
+   * - RV-4
+     - A string hung from a current source leaves saturation at slow_cold.
+     - erodes corner and psrr
+     - The string runs from vref down to gb, with the top tap one segment
+       below vref. The step ratio is 1.04 within 0.003 % at every corner.
+     - ``tune_gen`` block prints the dV(k) ratios and the vref current.

@@ -22,7 +22,7 @@ peaks.
 The clamps did not move the THD, -16.7 dBc with them against -16.5 dBc
 without, and neither did an ideal common-mode absorber on every input in a
 development run. The distortion comes from the output stage; see
-otra-output-stage-linearity.rst. With the clamps the inputs run at 41 uA
+"OTRA output stage sets the distortion". With the clamps the inputs run at 41 uA
 instead of 65 uA, which lowers the noise of the mirror and frees current for
 the output stage.
 

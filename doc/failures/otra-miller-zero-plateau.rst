@@ -10,7 +10,7 @@ Three changes were tried, each with one stability run at tt (schematic):
 
 * Removing the sourcing helper and its 0.2 pF gate capacitor left the
   crossings in place, so they do not come from the helper
-  (otra-helper-ringing.rst).
+  (see "OTRA sourcing helper rings with the gate lines").
 * Eight more 5 pF cap_mim_m3_1 decoupling capacitors on each gate line
   left them in place too, so the gate lines do not carry them either.
 * Lowering the zero resistor removed them. Above the zero the Miller

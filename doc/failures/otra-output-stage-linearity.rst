@@ -37,7 +37,7 @@ gate before it conducts.
 The helper's idle current is the difference of two nearly equal currents,
 the copy and the 19 uA source, and over the corners it runs from zero at
 slow_cold to about 60 uA at fast_hot. With a 0.2 pF capacitor on the
-helper gate (otra-helper-ringing.rst) the THD bench gives -30.0 dBc at tt,
+helper gate (see "OTRA sourcing helper rings with the gate lines") the THD bench gives -30.0 dBc at tt,
 -18.1 dBc at slow_cold and -41.1 dBc at fast_hot.
 
 This is open. The helper's threshold must come from the pull node itself,

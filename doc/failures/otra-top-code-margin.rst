@@ -13,7 +13,7 @@ for code 31 slows the summers at the trimmed code, and the stopband
 attenuation falls below 24 dB, because the summers' own pole at G over Cp
 comes down towards 12 MHz.
 
-With the class-AB output stage of otra-output-stage-linearity.rst the
+With the class-AB output stage of "OTRA output stage sets the distortion" the
 output stage's gm is about 5 mS, and the summers' zero resistor came down
 from 7.1 to 3.5 kohm; at 7.1 kohm the higher gm gave a second crossing near
 100 MHz with a negative margin. The c3 integrator, which also drives the
@@ -23,4 +23,4 @@ for the summers at fast_hot, where code 12 is the trimmed code and code 31
 is about 1.9 times its G.
 
 This is open at fast_hot, and the loops also cross again between 155 and
-190 MHz at tt code 0 and at fast_hot (see otra-helper-ringing.rst).
+190 MHz at tt code 0 and at fast_hot (see "OTRA sourcing helper rings with the gate lines").
