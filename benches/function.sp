@@ -36,7 +36,7 @@ rload vout vcm 10k
 .control
 set num_threads=1
 save v(vin) v(vout)
-tran 1n 16u 0 1n
+tran 1n 30.2u 0 1n
 write function.raw v(vin) v(vout)
 .endc
 .end

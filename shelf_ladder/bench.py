@@ -167,7 +167,8 @@ def bench_function(run, corner):
     wave = run.raw("function.raw", "tran")
     time = wave["time"]
     margins = []
-    for start in (12e-6, 14e-6):
+    # the gate lines' 40 pF take up to 20 us from power-up to settle
+    for start in (26e-6, 28e-6):
         stop = start + 2e-6
         gains = {}
         for tone_hz in (1e6, 12e6):
