@@ -2,10 +2,10 @@ Design review
 =============
 
 The plan of shelf-ladder went through a design review before any circuit
-design, and its findings were taken into the plan. Each row names the test or run
-that now covers it. Figures quoted here come from the schematic at tt
-unless another corner is named, and the runs that made them are listed in
-the page First-cut measurements.
+design, and again after the first cut. Each row names the test or run that
+now covers it. Figures quoted here come from the schematic at tt unless
+another corner is named, and the runs that made them are listed in the page
+Measurements.
 
 Findings of the first review
 ----------------------------
@@ -23,65 +23,60 @@ Findings of the first review
      - The pair's even-order terms do not cancel exactly, and at slow_cold
        the kit's Vdsat leaves the b device 13 to 18 mV at the 155 mV peak.
      - breaks thd
-     - Vb is 1.27 V, from the fixed tap of the string, so Vdsat at slow_cold
-       clears the swing. The pair alone gives -41.5 dBc (tt), -43.1 dBc
-       (slow_cold and the ss, -40 C, cap-low crossing) and -39.4 dBc (fast_hot)
-       at the default code.
-     - Pair bench (``make blocks``, block ``pair``); thd rows at every corner.
-       The planted fault of pair bodies at vss is not built yet.
+     - gb comes from an nfet_01v8_lvt replica at vcm + Vt + 0.23 V, the
+       pair's HD2 null, so the b device clears the triode edge at every
+       corner. The pair alone gives -43.7 to -41.0 dBc at the five crossings of
+       process and temperature.
+     - ``pair`` and ``pair_crossings`` blocks; thd rows at every corner.
    * - DR-2
      - Noise budgeted at tt, not fast_hot, and a class-AB common-gate input
        gives about 4 pA/rtHz, not 2.
      - breaks noise
-     - Not fixed in the first cut. The class-A input stage measures
-       10.4 pA/rtHz and the filter 947 uVrms at tt; the lever is the input
-       stage current and kappa.
-     - noise rows at every corner; block ``otra`` prints the OTRA's current
-       noise. The planted fault of a Vb tap one step up is not built yet.
+     - Not closed, see FC-1 and FC-2.
+     - noise rows at every corner; ``otra`` block prints the OTRA's current
+       noise and its shares by role.
    * - DR-3
      - Integrator loops level off at C/Cp and cross at 0.5 to 1.4 GHz with
        20 to 50 degrees; Cp moves the corner.
      - breaks otra_stability
-     - Confirmed: with the summers' 0.2 pF Miller capacitor the three
-       integrators had 24 to 39 degrees. Integrators now pass a larger Miller
-       capacitor to the OTRA (sides 13, 18 and 16 um), and their own
-       capacitors are tau G less that part, 0.7, 2.1 and 0.7 pF.
-     - Stability bench breaks all seven OTRA outputs and the buffer in place,
-       at the chosen code and both end codes. The planted fault of the
-       summer's Miller capacitor is not built yet.
+     - Confirmed in the first cut. The integrators pass their own Miller
+       capacitor and zero to the OTRA (sides 15, 20 and 18 um), and their
+       own capacitors are 0.8, 1.57 and 0.8 pF.
+     - Stability bench breaks all seven OTRA outputs, the output buffer and
+       the gb buffer at the chosen code and both end codes.
    * - DR-4
      - An uncascoded gain node gives a loaded Rm0 of 65 to 200 kohm.
      - breaks gain
-     - Regulated cascodes on both paths into the gain node. Loaded Rm0 is
-       6.9 Mohm in place.
-     - Block ``otra`` prints Rm0; gain rows. The planted fault of a removed
-       cascode is not built yet.
+     - An NMOS cascode on each input path and a cascoded PMOS mirror into
+       the gain node. Loaded Rm0 in place is 0.08 to 0.80 Mohm at tt, under the
+       3 Mohm budget, and the gain row is met at every corner.
+     - ``inplace`` block prints Rm0; gain rows.
    * - DR-5
      - The pairs' common current passes through the OTRA's current
        difference, so a p/n path error costs kappa times itself.
      - breaks gain_mismatch
-     - Both input drains are held by matched boosters and both mirror
-       halves at equal Vds. Systematic match is -0.02 % at 100 kHz, with
-       -1.8 degrees at 12 MHz against the 1 degree budget.
+     - Both input drains sit at one cascode bias and both mirror halves at
+       equal Vds. Systematic match is 0.45 % at 100 kHz and
+       -7.3 degrees at 12 MHz, against 0.1 % and 1 degree.
      - Block ``otra`` prints the match at 100 kHz and 12 MHz; gain_mismatch.
    * - DR-6
      - Unbalanced inputs turn the common even-order current into an output
        error; input resistance budget 500 ohm.
      - breaks thd
      - Dummy pairs and balancing capacitors built as planned. The common-gate
-       input measures 638 ohm at 2 MHz, above the budget.
+       input measures about 1 kohm at 2 MHz in place, above the budget.
      - Block ``otra`` prints the input resistance; thd rows.
    * - DR-7
      - The a-b threshold offset scales G; 2 um2 devices give 1 dB of gain
        sigma.
      - breaks gain_mismatch
-     - Pair devices are 20/6 um, 120 um2 each.
+     - Pair devices are 18.7/5.5 um, 103 um2 each, and each gate line has
+       40 pF of decoupling against about 24 pF of pair gates.
      - Block ``pair_mismatch`` gives sigma(G)/G; gain_mismatch row.
    * - DR-8
      - Seven OTRAs' supply errors add almost in phase at the output.
      - breaks psrr
-     - Not fixed in the first cut: each OTRA passes -5.2 dB open loop at
-       1 MHz against the -14 dB budget, and the filter rejects 14 dB.
+     - Not closed, see FC-5.
      - Block ``otra`` prints the supply gain; psrr rows.
    * - DR-9
      - pfet_01v8 at a 0.5 V gate has no headroom.
@@ -99,14 +94,15 @@ Findings of the first review
      - A PMOS diffusion on vref forward-biases while vdd is low.
      - breaks the vref limit
      - The top tap is one segment below vref and the switch wells sit on
-       vref, so vref applied first draws 16 uA rather than 0.86 mA.
+       vref. With vref applied first it peaks at 56 uA at tt, over
+       the 20 uA planned.
      - The start-up bench prints the peak vref current for both ramps.
    * - DR-12
      - Drift and code needs were quoted from guesses; the crossings land
        near the code ends.
      - report rows wrong
-     - Drift is measured: +52 % at -40 C and -28 % at 85 C at tt. The trim
-       search prints its code and flags a range end.
+     - Drift is measured: -1.3 % at -40 C and -4.1 % at 85 C
+       at tt. The trim search prints its code and flags a range end.
      - drift rows; ``make crossings`` runs the trim at the two code-end
        crossings.
    * - DR-13
@@ -138,22 +134,27 @@ Cases of the second review
      - startup row at both ramps. The whole IP on a 1 ms ramp is not run.
    * - 2
      - Summers with 50 degrees each can ring through their neighbours.
-     - Guarded. Each loop is broken at the OTRA's whole output in the full
-       circuit, so the return through neighbouring OTRAs counts, at the
-       chosen code and both end codes.
+     - Partly held. Each loop is broken at the OTRA's whole output in the
+       full circuit, so the return through neighbouring OTRAs counts, at the
+       chosen code and both end codes. A mode of the whole filter through
+       the gate lines, which no single output breaks, peaked near 170 MHz at
+       code 18 until each line got 40 pF. Mismatch samples in which the
+       sourcing helper conducts at rest still oscillate near 155 MHz.
      - Stability bench; the function bench fails if its two analysis
-       windows disagree, which a sustained oscillation would cause.
+       windows disagree, and the psrr bench if the output holds more than
+       its ripple tone. The oscillating samples are listed in
+       signoff/pending.
    * - 3
      - Class-A common-gate inputs cannot carry the common current within
        the current budget.
-     - Held. The first cut uses 98 uA sinks and takes 2.8 mA at tt.
-     - supply_current row, listed in signoff/pending.
+     - Held. The first cut used 98 uA sinks and took 2.8 mA. The common-gate
+       inputs now run at 41 uA with clamps for the common current beyond
+       20 uA, and the filter takes 1.94 mA at tt.
+     - supply_current row.
    * - 4
      - With the budgeted kappa, hot parts cannot be tuned to 4 MHz.
-     - Did not hold for this design. Its default code 18 puts dV at 0.133 V
-       rather than 0.16 V, and the slowest crossing, ss at 85 C with res and
-       cap high, trims to 4.0 MHz at code 29; ff at 85 C and 1.62 V takes
-       code 28. Two codes of range are left.
+     - Held with the tracking gate line. The crossings trim to codes
+       10 to 26, inside the 0 to 31 range.
      - ``make crossings`` prints the code reached at every crossing.
 
 Findings of the review of the first cut
@@ -178,21 +179,20 @@ run listed in the page Measurements.
      - The fixed Vb gives kappa of 5 to 7, so the pairs' common current sets
        the noise (909 uVrms) and the supply current (2.83 mA).
      - breaks noise, supply_current
-     - gb now comes from an nfet_01v8_lvt replica at vcm + Vt + «vov» V,
+     - gb now comes from an nfet_01v8_lvt replica at vcm + Vt + 0.23 V,
        and the string runs from vref down to gb. Supply current is
-       «idd_tt» mA. Noise is «noise_tt», «noise_sc» and «noise_fh» uVrms at
+       1.94 mA. Noise is 364, 265 and 464 uVrms at
        tt, slow_cold and fast_hot, still over 300 uVrms (see FC-2).
      - noise and supply_current rows; ``tune_gen`` block prints
-       Vb - vcm - Vt. The planted fault of the replica's source on vss waits
-       for the noise and thd rows.
+       Vb - vcm - Vt.
    * - FC-2
      - The class-A input stage gives about 10 pA/rtHz per OTRA.
      - breaks noise
      - Not closed. The OTRA keeps common-gate inputs, now at 41 uA in weak
        inversion with resistor returns. Its sensing devices give
-       «sense_nv» nV/rtHz each (3.5 nV/rtHz asked), but the PMOS mirror that
+       1.98 nV/rtHz each (3.5 nV/rtHz asked), but the PMOS mirror that
        forms the current difference still carries the input current and
-       gives «copies_pa» pA/rtHz, against 2 pA/rtHz for copies, returns and
+       gives 3.7 pA/rtHz, against 2 pA/rtHz for copies, returns and
        class-AB devices together. Three class-AB input stages were built and
        fell short (failure notes "OTRA with a catch mirror rings above 50 MHz",
        "Floating-pair output stage leaves too little transresistance" and "Folded OTRA runs out of headroom at slow_cold").
@@ -203,9 +203,9 @@ run listed in the page Measurements.
        take the common current.
      - breaks thd, thd_mismatch
      - Not closed. The class-AB output stage with a sourcing helper no
-       longer cuts off, but THD is «thd_tt», «thd_sc» and «thd_fh» dBc. With
+       longer cuts off, but THD is -35.5, -20.2 and -32.0 dBc. With
        linear resistors in place of the pairs the OTRAs alone give
-       «linear_thd» dBc at tt.
+       -15.2 dBc at tt.
      - thd rows; ``linear_pairs`` block (OTRA distortion with the difference
        current only); ``pair_crossings`` block.
    * - FC-4
@@ -220,13 +220,11 @@ run listed in the page Measurements.
      - The push device's gate follows the quiet output, so supply ripple
        appears as its Vsg.
      - breaks psrr
-     - Not closed. psrr is «psrr_tt» dB at tt. Each OTRA in place passes
+     - Not closed. psrr is 12.2 dB at tt. Each OTRA in place passes
        -24 to -52 dB of supply to the output against -45 dB. Cascode
        compensation on the NMOS cascode source met the supply budget but
        made the loops ring near 90 to 190 MHz (failure note "OTRA supply rejection through the Miller capacitor").
-     - psrr rows; ``inplace`` block prints each OTRA's supply gain. The
-       planted fault of the Miller capacitor back on the gain node waits for
-       the psrr row.
+     - psrr rows; ``inplace`` block prints each OTRA's supply gain.
    * - FC-6
      - Cp carries most of each integrator's time constant.
      - erodes corner, attenuation, the model
@@ -238,16 +236,17 @@ run listed in the page Measurements.
    * - FC-7
      - The class-A sinks' mismatch sets a 99 mV offset and the mismatch rows.
      - breaks gain_mismatch, thd_mismatch
-     - Input offset is 0.73 to 1.10 mV sigma per OTRA at tt (1 mV asked).
-       gain_mismatch is still «gm_range» dB over 10 samples.
+     - Input offset is 0.72 to 1.06 mV sigma per OTRA at tt (1 mV asked).
+       gain_mismatch is still -0.76 to 0.91 dB over 10 samples.
      - mismatch rows; ``offset`` block over 30 fixed-seed samples.
    * - FC-8
      - Mirror boosters leave the mirror in triode at fast_hot.
      - breaks gain, function at fast_hot
      - The boosters are gone and the gain row is met at every corner. At the
-       THD peaks the helper sources (up to 0.14 V) and the clamp drive
-       devices (up to 0.075 V) still leave saturation, against the 50 mV
-       margin asked.
+       THD peaks the helper sources (up to 0.15 V at every corner), the
+       clamp drive devices (0.076 V at tt, 0.089 V at fast_hot) and, at
+       slow_cold, the mirror of one OTRA (0.097 V) still leave saturation,
+       against the 50 mV margin asked.
      - ``saturation`` block prints the least margin by device.
    * - FC-9
      - The regulated-cascode boosters had no stability check.
@@ -266,7 +265,11 @@ run listed in the page Measurements.
    * - FC-11
      - The planted fault aimed at the slowest bench.
      - CI time
-     - The swapped-gate fault now fails the ac bench's corner row.
+     - The swapped-gate fault now fails the ac bench's corner row. Planted
+       faults stay at the specification's count: this circuit fault, one
+       that moves a figure of the model (with the model) and one in the
+       layout (with the layout). The other planned faults are dropped, a
+       line each below.
      - The fault's row.
    * - FC-12
      - CI could not install its tools and the documents were stale.
@@ -278,8 +281,8 @@ run listed in the page Measurements.
    * - FC-13
      - vcm took 5 uA through the dummy pairs and vref peaked at 52 uA.
      - port limits
-     - vref takes «vref_ua» uA steady and peaks at «vref_peak» uA on the
-       1 us ramp, over the 20 uA planned. vcm takes «vcm_ua» uA at tt, mostly
+     - vref takes 5.8 uA steady and peaks at 30.5 uA on the
+       1 us ramp, over the 20 uA planned. vcm takes 12.6 uA at tt, mostly
        the OTRAs' replica and cascode bias that return through it.
      - ``idd`` bench prints both, ``startup`` bench the vref peak.
 
@@ -301,7 +304,7 @@ Findings of the review of the revised plan
      - breaks noise
      - The sensing current returns through its own resistor, uncopied. The
        clamps, the class-AB devices of this OTRA, idle off and give
-       «clamp_pa» pA/rtHz. The mirror still carries the sensing current
+       0.32 pA/rtHz. The mirror still carries the sensing current
        (FC-2).
      - ``otra`` block prints the shares by role at every corner.
    * - RV-2
@@ -323,3 +326,29 @@ Findings of the review of the revised plan
      - The string runs from vref down to gb, with the top tap one segment
        below vref. The step ratio is 1.04 within 0.003 % at every corner.
      - ``tune_gen`` block prints the dV(k) ratios and the vref current.
+
+Planned faults dropped
+----------------------
+
+The specification plants two faults in circuits and one in the layout. The
+swapped gates of the l2 pair are the first circuit fault; the second moves a
+figure of the model and comes with it. These planned faults are not
+planted:
+
+* Pair bodies tied to vss (thd at slow_cold): the thd row is not met, so
+  the fault could not be told from the design.
+* The tune_gen replica's source on vss instead of vcm (noise or thd): the
+  same, for the noise and thd rows.
+* One mirror device 1 % wide (gain, and the model's Rm): the candidate for
+  the model's circuit fault, chosen with the model.
+* The l2 x balancing capacitor dropped (thd at slow_cold): the thd row is
+  not met.
+* The pair area halved (the model's gain spread): one model fault is
+  planted, and the mirror width moves a figure that the model prints.
+* The output stage loaded by an uncascoded supply mirror (psrr): the psrr
+  row is not met.
+* The Miller capacitor back on the gain node (psrr): the same.
+* The mirror output cascode missing (gain) and the c3 integrator without
+  its own compensation (otra_stability): both were caught by their rows in
+  a schematic run, and were taken out again to keep the specification's
+  count and CI time.

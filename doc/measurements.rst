@@ -1,255 +1,469 @@
-First-cut measurements
-======================
+Measurements
+============
 
-All figures on this page come from the schematic: every block as transistors
-with junction areas and estimated wire loads, and no layout. Three runs made
-them.
+Every figure on this page comes from the schematic: every block as
+transistors with junction areas and estimated wire loads, and no layout.
+Three runs made them.
 
-* The sign-off run, ``signoff run signoff/shelf_ladder.toml``, gives the rows
-  of the specification at tt, slow_cold and fast_hot and the mismatch rows
-  at tt. Its table is in the README.
-* The block run, ``make blocks``, gives the block figures at the three
-  corners. Its OTRA and pair benches use ideal sources for their bias and
-  gate lines: 10 uA into the OTRA at every corner, and the gate voltages of
-  code 18 (Va 1.403 V, Vb 1.270 V).
-* The crossing run, ``make crossings``, gives the code that the trim search
-  reaches and the pair and OTRA figures at the crossings of the
-  specification's ranges.
+* The sign-off run, ``signoff run signoff/shelf_ladder.toml``, gives the
+  rows of the specification at tt, slow_cold and fast_hot and the mismatch
+  rows at tt. Its table is in the README. The noise breakdowns below are
+  its noise bench's notes.
+* The block run, ``make blocks``, here run as one process per corner, gives
+  the block figures at the three corners. The OTRA and pair benches use the
+  gate voltages of code 18 and 10 uA of bias; the in-place benches run the
+  whole filter at code 18.
+* The crossing run, ``make crossings``, here run as one process per
+  crossing, gives each block's shortest bench and the trim search at the
+  seven crossings of the specification's ranges.
 
-The figures marked "printed by the deck" are computed by ngspice in the
-block deck itself; every other figure is computed by the Python measurement
-code from the raw files.
+How the filter behaves
+----------------------
 
-How the first cut behaves
--------------------------
+The filter tunes to 4 MHz at every corner and crossing with a replica-set
+gate line, so the pairs' kappa stays near 2.6 to 4.3 and the untrimmed corner
+spreads only from 3.11 to 4.73 MHz. Supply current,
+passband gain, corner and both stability rows are met at every corner.
 
-The whole filter tunes to 4 MHz at every corner and crossing, and its
-response has the Butterworth shape: 26 to 29 dB of attenuation at 12 MHz
-with the corner at 4 MHz. At tt it meets its main function from power-up
-with 0.26 dB of margin.
+The open rows come from the OTRA. Its common-gate inputs run at 41 uA in
+weak inversion, and the PMOS mirror that forms the current difference
+carries that current, so the mirror's noise sets most of the OTRAs' share.
+The inputs show about 1 kohm at 2 MHz, which with the summers' bandwidth
+flattens the stopband above about 8 MHz. The class-AB output stage with its
+sourcing helper drives the pairs' 330 uA peaks, but its gain still falls
+over the swing, and the push device's gate follows the quiet output, so
+supply ripple reaches the output almost unattenuated.
 
-Most other rows are open, and they share one cause. The fixed gate line Vb
-of 1.27 V must clear the triode edge at slow_cold, so at tt and fast_hot
-each pair carries kappa = 6 to 7 times its nominal conductance in its two
-devices. That common current reaches both inputs of every OTRA, about 60 uA
-at the THD test, and each OTRA output drives about 450 ohm of pairs with
-330 uA peaks. The first-cut OTRA meets this with class-A common-gate inputs
-of 98 uA each and a 120 uA class-AB output, which costs 2.8 mA and gives
-about 10 pA/rtHz of current noise, and whose output stage still runs out of
-linear range at the THD peaks. The architecture names the next step: a gate
-line Vb that tracks the pair threshold, which brings kappa to about 3 and
-halves every one of these currents.
+Noise
+-----
 
-Pair linearity and matching
----------------------------
+Integrated output noise from 10 kHz to 8 MHz at the trimmed code, by block,
+in uVrms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - slow_cold
+     - fast_hot
+   * - pairs
+     - 157
+     - 106
+     - 204
+   * - dummy pairs
+     - 79
+     - 53
+     - 101
+   * - seven OTRAs
+     - 315
+     - 233
+     - 400
+   * - bias
+     - 36
+     - 29
+     - 41
+   * - output buffer
+     - 34
+     - 31
+     - 34
+   * - tune_gen
+     - 7
+     - 5
+     - 13
+   * - bench sources
+     - 3
+     - 2
+     - 3
+   * - OTRA sensing devices (xcg)
+     - 203
+     - 164
+     - 229
+   * - OTRA mirror diodes (xmir)
+     - 157
+     - 108
+     - 207
+   * - OTRA mirror outputs (xmir_out)
+     - 156
+     - 108
+     - 208
+   * - OTRA returns (xret)
+     - 52
+     - 26
+     - 81
+   * - total
+     - 364
+     - 265
+     - 464
+
+The OTRA's own input-referred current noise at 1 MHz by role, from the
+``otra`` block with the pairs' conductance at each input made noiseless,
+in pA/rtHz for both inputs together. The sensing figure is also given as
+the voltage noise of one sensing device across the 690 ohm of pairs at its
+input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - tt
+     - slow_cold
+     - fast_hot
+   * - sensing
+     - 4.05
+     - 3.42
+     - 4.51
+   * - sensing, nV/rtHz each
+     - 1.98
+     - 1.67
+     - 2.20
+   * - copies
+     - 3.69
+     - 3.37
+     - 3.98
+   * - return
+     - 0.65
+     - 0.56
+     - 0.72
+   * - class-AB clamps
+     - 0.32
+     - 0.25
+     - 0.66
+   * - bias
+     - 0.52
+     - 0.60
+     - 0.49
+   * - output stage
+     - 0.26
+     - 0.23
+     - 0.30
+   * - compensation
+     - 0.038
+     - 0.039
+     - 0.035
+   * - whole OTRA
+     - 5.68
+     - 5.02
+     - 6.24
+
+The plan's lines are 3.5 nV/rtHz for each sensing device and 2 pA/rtHz
+per input for the class-AB devices, copies and returns together.
+
+OTRAs in place
+--------------
+
+Each OTRA in the filter at code 18, from the ``inplace`` block at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTRA
+     - Rm0, Mohm
+     - Cp, pF
+     - input at 2 MHz, ohm
+     - supply to output at 1 MHz, dB
+   * - c1_y
+     - 0.80
+     - 1.10
+     - 1000
+     - -29.4
+   * - c1_b2
+     - 0.78
+     - 1.67
+     - 1037
+     - -23.8
+   * - l2_x
+     - 0.80
+     - 1.57
+     - 1075
+     - -24.4
+   * - l2_b1
+     - 0.08
+     - 2.62
+     - 1058
+     - -42.0
+   * - l2_b2
+     - 0.80
+     - 1.73
+     - 1065
+     - -23.9
+   * - c3_y
+     - 0.56
+     - 1.51
+     - 953
+     - -29.6
+   * - c3_b1
+     - 0.08
+     - 2.40
+     - 1028
+     - -52.7
+
+At slow_cold and fast_hot Cp spans 1.27 to 2.89 and 1.00 to 2.02 pF, and the input
+impedance 1144 to 1406 and 700 to 761 ohm. The supply gains add to -11.5
+dB at tt.
+
+Input offset over 30 fixed-seed samples is 0.72 to 1.06 mV sigma per
+OTRA at tt (``offset`` block).
+
+The least saturation margins at the THD peaks at tt (``saturation`` block)
+are -146 mV (xl2.xotra_b2.xhelp_src), -76 mV (xc3.xotra_y.xcm_nsub). At slow_cold they are -148 mV (xl2.xotra_x.xhelp_src), -97 mV (xc3.xotra_y.xmir_out), -96 mV (xc3.xotra_y.xmir). The helper's source is meant
+to leave saturation when the helper turns on, but the plan asks for 50 mV
+inside saturation for every saturated device.
+
+Distortion
+----------
+
+The ``linear_pairs`` block replaces each pair with one 5 kohm resistor into
+its a input, so each OTRA input stage sees only the difference current and
+its inputs lose their balance. The filter then gives -15.2, -12.5, -15.6 dBc at tt,
+slow_cold and fast_hot, worse than with the real pairs. One pair alone
+gives -43.7 to -41.0 dBc (table below), so the OTRAs set most of the filter's
+distortion. From
+the ``dummies`` block, removing one dummy pair at a time gives the THD and
+HD2 in this table at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dummy removed
+     - THD, dBc
+     - HD2, dBc
+   * - none
+     - -35.5
+     - -40.8
+   * - c1_y
+     - -30.7
+     - -33.0
+   * - c1_b2
+     - -35.2
+     - -53.1
+   * - l2_x
+     - -35.0
+     - -42.7
+   * - l2_b1
+     - -33.4
+     - -40.8
+   * - l2_b2
+     - -28.7
+     - -31.7
+   * - c3_b1
+     - -33.6
+     - -39.0
 
 One pair with its drains held at vcm, driven at 155 mV and 1 MHz, from the
-block run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow_cold
-     - fast_hot
-   * - conductance at code 18, uS
-     - 125.7
-     - 195.0
-     - 91.8
-   * - kappa, (ga + gb) / (ga - gb)
-     - 6.07
-     - 4.86
-     - 7.21
-   * - conductance change at -155 mV, %
-     - -7.7
-     - -7.7
-     - -8.1
-   * - conductance change at +155 mV, %
-     - -3.1
-     - -7.5
-     - -1.3
-   * - THD of the difference current, dBc
-     - -41.5
-     - -43.1
-     - -39.4
-   * - least Vdsat - Vds over the swing, V
-     - 0.130
-     - 0.066
-     - 0.188
-
-At the ss, -40 C crossing with res and cap low the pair reads as at
-slow_cold, -43.1 dBc with 0.066 V of triode margin, since neither the
-passives nor the supply reach it. Twenty mismatch samples at tt give a
-conductance sigma of 0.60 %.
-
-OTRA in place
--------------
-
-One OTRA with the conductance of its pairs at each input and two pairs of
-load, open loop at signal frequencies, from the block run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Budget
-     - tt
-     - slow_cold
-     - fast_hot
-   * - loaded transresistance at 1 kHz, Mohm
-     - 3 or more
-     - 6.89
-     - 11.4
-     - 0.47
-   * - p/n path match at 100 kHz, %
-     - 0.1
-     - -0.022
-     - -0.011
-     - -0.56
-   * - p/n phase at 12 MHz, deg
-     - 1
-     - -1.78
-     - -1.34
-     - -5.23
-   * - input resistance at 2 MHz, ohm
-     - 500
-     - 637
-     - 524
-     - 729
-   * - transresistance capacitance at 2 MHz, pF
-     -
-     - 0.54
-     - 0.56
-     - 0.74
-   * - supply to output at 1 MHz, dB
-     - -14
-     - -4.7
-     - -3.6
-     - -8.7
-   * - input current noise at 1 MHz, pA/rtHz
-     - 2
-     - 10.4
-     - 8.5
-     - 27.3
-
-At fast_hot the lvt PMOS threshold falls to about 0.27 V, and the
-single-transistor boosters of the mirror hold its drains at their own Vsg
-of 0.12 V. The mirror then runs in triode, which explains the fast_hot
-column and the gain row's -1.4 dB there.
-
-The transresistance capacitance sets much of the corner. The integrators'
-own capacitors are 0.62, 1.9 and 0.62 pF, against tau G of 2.5, 5.0 and
-2.5 pF at code 18 and tt. The OTRAs' Miller capacitors, larger in the
-integrators to keep their loops stable, and the delay of the summers carry
-the rest, so the corner moves with the OTRA's output stage gain as well as
-with the MIM capacitors. The model is to separate the two.
-
-Least Vds - Vdsat of the OTRA's devices over the THD swing, from the same
-run: the booster loads of the common-gate cascodes sit 0.16 V (tt) and
-0.25 V (slow_cold) inside triode by design, since they only bias the
-boosters. Of the signal devices, the mirror's output cascode leaves
-saturation by 0.08 V at tt, the n-side cascode by 0.16 V at slow_cold, and
-the mirror itself by 0.20 V at fast_hot.
-
-The other blocks
-----------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow_cold
-     - fast_hot
-   * - bias: output current at 0.6 V, uA
-     - 10.00
-     - 7.42
-     - 13.50
-   * - bias: supply current, uA
-     - 90.0
-     - 66.6
-     - 121.5
-   * - bias: least Vds - Vdsat, V (printed by the deck)
-     - 0.067
-     - 0.066
-     - 0.050
-   * - tune_gen: dV at codes 0 and 31, mV
-     - 65.6, 221.2
-     - 65.7, 221.6
-     - 65.5, 220.8
-   * - tune_gen: current from vref, uA
-     - 15.0
-     - 13.6
-     - 17.0
-   * - out_buffer: phase margin alone, deg
-     - 79.2
-     - 71.7
-     - 74.5
-   * - out_buffer: THD at 150 mV and 1 MHz, dBc
-     - -65.9
-     - -63.1
-     - -65.6
-   * - out_buffer: supply current, uA (printed by the deck)
-     - 139
-     - 132
-     - 145
-   * - out_buffer: noise, uVrms (printed by the deck)
-     - 36.7
-     - 30.7
-     - 41.5
-
-Every step of tune_gen lies within 1.03997 and 1.04004 of the one below it
-at all three corners. The start-up bench gives a peak vref current of
-52 uA on the 1 us ramp, the charge of the decoupled gate lines, and 15 uA
-on the 1 ms ramp.
-
-Crossings
----------
-
-The code that the trim search reaches, from the crossing run.
+``pair_crossings`` block at the five crossings of process and temperature:
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Code
-     - Corner at code 18, MHz
-     - OTRA transresistance, Mohm
-   * - ss, -40 C, 1.98 V, res and cap high
-     - 10
-     - 5.25
-     - 17.3
-   * - ff, 85 C, 1.62 V, res and cap low
-     - 28
-     - 2.77
-     - 0.53
-   * - ff, 27 C, res and cap high
+     - Vt, V
+     - kappa
+     - THD, dBc
+     - HD2, dBc
+     - HD2 null at Vov_b, V
+     - least triode margin, mV
+   * - tt_27
+     - 0.430
+     - 3.17
+     - -43.7
+     - -62.4
+     - 0.235
+     - 48
+   * - ss_cold
+     - 0.505
+     - 4.31
+     - -42.0
+     - -53.2
+     - 0.244
+     - 40
+   * - ff_hot
+     - 0.362
+     - 2.60
+     - -43.1
+     - -51.4
+     - 0.208
+     - 52
+   * - ss_hot
+     - 0.400
+     - 2.58
+     - -42.1
+     - -47.3
+     - 0.196
+     - 52
+   * - ff_cold
+     - 0.467
+     - 4.34
+     - -41.0
+     - -45.6
+     - 0.264
+     - 40
+
+Tuning, bias and buffer
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - gb replica Vov, V
+     - 0.229
+     - 0.233
+     - 0.229
+   * - pair b device Vov, V
+     - 0.227
+     - 0.234
+     - 0.226
+   * - dV at code 0, mV
+     - 97.7
+     - 74.3
+     - 117.4
+   * - dV at code 31, mV
+     - 329.5
+     - 250.7
+     - 396.1
+   * - least step ratio
+     - 1.040
+     - 1.040
+     - 1.040
+   * - largest step ratio
+     - 1.040
+     - 1.040
+     - 1.040
+   * - vref current, uA
+     - 5.8
+     - 4.2
+     - 7.6
+   * - vref peak, 1 us ramp, code 31, uA
+     - 52.9
+     - 54.5
+     - 54.7
+   * - vref peak, vref before vdd, uA
+     - 55.9
+     - 43.5
+     - 64.4
+   * - gate lines settled after power-up, code 0, us
+     - 14.8
+     - 20.1
+     - 9.7
+   * - ga and gb impedance mismatch at 1 MHz, code 0, %
+     - 2.7
+     - 3.3
+     - 2.0
+   * - ga and gb impedance mismatch at 1 MHz, code 31, %
+     - 3.9
+     - 3.2
+     - 5.4
+   * - gb buffer phase margin, deg
+     - 71
+     - 76
+     - 67
+   * - bias output, uA
+     - 9.81
+     - 7.30
+     - 13.14
+   * - bias worst output error, %
+     - 1.09
+     - 1.14
+     - 1.23
+   * - output buffer phase margin, deg
+     - 79
+     - 85
+     - 72
+   * - output buffer THD, dBc
+     - -66.3
+     - -59.2
+     - -72.5
+   * - output buffer supply rejection, dB
+     - 65.6
+     - 64.2
+     - 66.5
+   * - output buffer noise, uVrms
+     - 33.8
+     - 31.1
+     - 34.7
+
+Crossings
+---------
+
+The trim search at each crossing of the specification's ranges, from the
+crossing run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - code
+     - corner, MHz
+     - corner at code 18, MHz
+     - pair kappa
+     - pair THD, dBc
+     - OTRA input at 2 MHz, ohm
+     - vref peak, uA
+     - least OTRA margin, mV
+   * - ss_cold_high_supply
+     - 25
+     - 4.01
+     - 3.26
+     - 4.31
+     - -42.0
+     - 753
+     - 52
+     - -160 (xotra.xhelp_src)
+   * - ff_hot_low_supply
+     - 14
+     - 4.00
+     - 4.56
+     - 2.60
+     - -43.1
+     - 896
+     - 54
+     - -198 (xotra.xhelp_src)
+   * - ff_passives_high
+     - 21
+     - 3.96
+     - 3.62
+     - 3.18
+     - -43.6
+     - 836
+     - 48
+     - -189 (xotra.xhelp_src)
+   * - ss_passives_low
+     - 14
+     - 3.95
+     - 4.50
+     - 3.15
+     - -43.6
+     - 807
+     - 59
+     - -167 (xotra.xhelp_src)
+   * - ss_hot_cap_high
      - 26
-     - 3.01
-     - 2.48
-   * - ss, 27 C, res and cap low
-     - 12
-     - 4.96
-     - 13.1
-   * - ss, 85 C, res and cap high
-     - 29
-     - 2.71
-     - 7.04
-   * - ff, -40 C, res and cap low
-     - 6
-     - 6.20
-     - 6.05
-
-Every crossing tunes to within 1.3 % of 4 MHz, two codes from the top at
-worst. The fast crossings at 85 C share the mirror's triode problem of
-fast_hot. The filter's own rows have not yet been run at the crossings.
-
-Sign-off run
-------------
-
-The mismatch rows at tt: the passband gain spreads from -1.61 to +1.51 dB
-over 10 samples, THD from -26.1 to -13.7 dBc, and the output offset has a
-sigma of 99 mV over 30 samples. An OTRA's offset current from its 98 uA
-sinks and its mirror, about 2 uA, gives 16 mV at its output, and the input
-offset between its two common-gate devices is multiplied by kappa G.
+     - 3.97
+     - 3.11
+     - 2.58
+     - -42.1
+     - 978
+     - 47
+     - -168 (xotra.xhelp_src)
+   * - ff_cold_cap_low
+     - 10
+     - 4.03
+     - 5.19
+     - 4.34
+     - -41.0
+     - 694
+     - 60
+     - -194 (xotra.xhelp_src)
+   * - ss_cold_cap_low
+     - 15
+     - 4.02
+     - 4.44
+     - 4.31
+     - -42.0
+     - 694
+     - 65
+     - -168 (xotra.xhelp_src)

@@ -40,7 +40,7 @@ development run at tt, gave:
      - THD at tt, slow_cold, fast_hot (dBc)
    * - none
      - 5.4 mV peak to peak
-     - -31.7, -18.9, -37.6
+     - -35.5, -20.2, -32.0
    * - removed
      - settled, no ripple
      - -13.0, -9.8, -24.0

@@ -22,3 +22,9 @@ and 179 MHz at tt code 0, down to -133 degrees, and between 184 and 191 MHz
 at fast_hot, down to 10 degrees at code 31. The helper gate needs a lower
 impedance at rest, for example a standing diode current with a smaller
 helper ratio, rather than more capacitance.
+
+The recrossings at tt and fast_hot came from the summers' zero resistor
+and from the gate lines (see "OTRA loops rising through unity near
+150 MHz" and "Whole-filter mode near 170 MHz through the gate lines and the
+helper"). Where mismatch turns the helper on at rest, the filter still
+oscillates near 155 MHz.

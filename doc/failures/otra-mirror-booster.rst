@@ -14,3 +14,7 @@ a Vdsat of 0.22 V. The mirror's Vdsat does not follow the threshold.
 This is open. The fix is a booster reference that follows the mirror's
 Vdsat rather than the threshold, or a level shift in the booster's source,
 with the headroom split checked at all three corners and the crossings.
+
+The boosters went with the revised OTRA, whose mirror uses a plain cascode
+biased from a PMOS diode that follows the mirror's Vdsat, and the gain row
+is met at every corner.

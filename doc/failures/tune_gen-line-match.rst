@@ -20,3 +20,8 @@ lines, and the 7 kohm offset centers gb within the range of the ga taps. The
 impedance difference is now 0.9 % at code 0, 1.6 % at code 15 and 7.4 % at
 code 31 at tt, the lines read about 4.1 kohm at 1 MHz, and code 31 to 0 settles
 in 7.9 us at slow_cold.
+
+In the revised tune_gen the string runs from vref down to gb through a
+buffer, each line has 20 kohm of isolation and 40 pF of decoupling, and
+the line impedances at 1 MHz are listed by the ``tune_gen`` block in the
+page Measurements.

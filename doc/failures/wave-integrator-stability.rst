@@ -14,3 +14,6 @@ The integrators now pass a larger Miller capacitor to the OTRA, sides of
 0.7 pF so that the sum still sets tau. Every loop has 57 degrees or more at
 tt. A series resistor with the integrating capacitor was tried and made the
 margins worse.
+
+With the revised OTRA the integrators' sides are 15, 20 and 18 um with
+their own zero resistors, and their capacitors 0.8, 1.57 and 0.8 pF.

@@ -2,7 +2,7 @@
 
 shelf-ladder is the receive anti-alias filter of an Ethernet PHY's analog front end on SKY130: a third-order Butterworth low-pass filter with a 4 MHz corner, tuned by a 5-bit code. It is a wave active filter. Each element of a doubly terminated LC ladder (shunt C1, series L2, shunt C3) is replaced by its wave equivalent built from operational transresistance amplifiers (OTRAs), and every resistor is a pair of nfet_01v8_lvt devices in triode whose gate-voltage difference sets its conductance. The two devices of a pair share their signal terminal and end on the two inputs of an OTRA, so their even-order currents cancel in the OTRA's current difference.
 
-This revision is the first cut at transistor level. The whole filter works at the typical corner, and most rows of the specification are still open (see Results and signoff/pending).
+This revision replaces the first cut's fixed gate line with one that tracks the pairs' threshold, and its class-A OTRA inputs with wide common-gate inputs, class-AB clamps and a class-AB output stage. The filter tunes to 4 MHz and its loops keep their margins at every corner, and it meets its supply current and passband gain. Some mismatch samples oscillate near 155 MHz after power-up. Noise, distortion, supply rejection, the stopband at slow_cold and the mismatch rows are still open (see Results and signoff/pending).
 
 ## Block diagram
 
@@ -34,43 +34,44 @@ This revision is the first cut at transistor level. The whole filter works at th
 
 | Port | Direction | Description |
 |---|---|---|
-| vin | input | signal centred at vcm; input resistance about 1.4 kohm |
+| vin | input | signal centred at vcm; it feeds the pairs of the first section |
 | vout | output | filtered signal centred at vcm, into 2 pF in parallel with 10 kohm |
-| vcm | input | 0.5 V signal common mode |
-| vref | input | 1.5 V tuning reference, 15 uA at tt; must rise with or after vdd |
+| vcm | input | 0.5 V signal common mode; takes 12.6 uA at tt (idd bench), mostly the OTRAs' input bias |
+| vref | input | 1.5 V tuning reference; takes 5.8 uA at tt and up to 30.5 uA during a 1 us supply ramp (idd bench); must rise with or after vdd |
 | code4..code0 | input | tuning code, 1.8 V CMOS, code4 the most significant bit; each step moves the corner by 4 % |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 
 ## Results
 
-Figures come from the schematic (every block as transistors, no layout yet) in the sign-off run of this revision, `signoff run signoff/shelf_ladder.toml`, at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and cap low). Every bench searches the tuning code at its own corner before it measures. Gains are taken from the vin pin to vout.
+Figures come from the schematic (every block as transistors, no layout yet) in the sign-off run of this revision, `signoff run signoff/shelf_ladder.toml`, at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and cap low). The function, ac, drift, thd, psrr, noise and stability benches search the tuning code at their own corner before they measure; idd, offset and startup run at code 18. Gains are taken from the vin pin to vout.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| function_typical, function margin | 0 dB or more | 0.26 | -0.32 | -1.13 | met at tt only |
-| corner | 3.8 to 4.2 MHz | 4.05 | 4.03 | 4.01 | met |
-| code chosen | 0 to 31 | 19 | 12 | 28 | |
-| corner_untrimmed, at code 18 | reported | 3.91 | 4.94 | 2.80 | MHz |
-| drift_cold, drift_hot | reported | +45 %, -26 % | +41 %, -24 % | +47 %, -35 % | |
-| gain at 100 kHz | -0.5 to 0.5 dB | -0.16 | -0.51 | -1.40 | open |
-| gain_mismatch, 10 samples | -0.5 to 0.5 dB | -1.61 to +1.51 | | | open |
-| attenuation at 12 MHz | 24 dB or more | 27.1 | 26.4 | 26.9 | met |
-| thd, 150 mV at 1 MHz | -40 dBc or less | -25.0 | -20.4 | -18.2 | open |
-| thd_mismatch, 10 samples | -40 dBc or less | -26.1 to -13.7 | | | open |
-| psrr, 20 mV at 1 MHz | 30 dB or more | 13.8 | 13.3 | 14.7 | open |
-| noise, 10 kHz to 8 MHz | 300 uVrms or less | 909 | 702 | 2003 | open |
-| supply_current | 2 mA or less at tt | 2.83 | | | open |
-| offset sigma, 30 samples (stretch) | 3 mV or less | 99 | | | open |
-| otra_stability, seven loops at the chosen and both end codes | 50 deg or more | 62.0 | 62.7 | 69.8 | met |
-| buffer_stability | 60 deg or more | 74.8 | 84.3 | 66.0 | met |
-| startup, 1 us and 1 ms ramps | 20 us or less | 0.50 | 1.97 | 1.43 | met |
-| model_agreement | 3 % or less | | | | model not built |
+| Row | Limit | tt | slow_cold | fast_hot | Mismatch at tt | Status |
+|---|---|---|---|---|---|---|
+| Main function: least margin of the 1 MHz and 12 MHz tones | >= 0 dB | -0.14 | 0.07 | 0.29 |  | missed; at tt alone missed |
+| -3 dB corner at the chosen code | 3.8 to 4.2 MHz | 4.01 | 3.95 | 4.00 |  | met |
+| -3 dB corner at code 18 (report) | none | 4.01 | 3.11 | 4.73 |  | reported |
+| corner change 27 C to -40 C (report) | none | -1.35 | -0.55 | 5.17 |  | reported |
+| corner change 27 C to 85 C (report) | none | -4.09 | -2.74 | -10.1 |  | reported |
+| passband gain at 100 kHz | -0.5 to 0.5 dB | 0.28 | 0.03 | 0.08 | -0.76 to 0.91 (10 samples) | met; mismatch missed |
+| attenuation at 12 MHz | >= 24 dB | 24.7 | 23.2 | 24.6 |  | missed |
+| THD, 150 mV peak at 1 MHz | <= -40 dBc | -35.5 | -20.2 | -32.0 | -35.3 to -26.6 (10 samples) | missed; mismatch missed |
+| rejection of 20 mV supply ripple at 1 MHz | >= 30 dB | 12.2 | 12.1 | 11.9 |  | missed |
+| output noise, 10 kHz to 8 MHz | <= 300 uVrms | 364 | 265 | 464 |  | missed |
+| supply current, idle | <= 2 mA | 1.94 | tt only | tt only |  | met |
+| least OTRA loop phase margin | >= 50 deg | 69.6 | 80.8 | 58.0 |  | met |
+| output buffer phase margin | >= 60 deg | 73.6 | 80.2 | 67.3 |  | met |
+| start-up, worst of 1 us and 1 ms ramps | <= 20 us | 1.77 | 2.42 | 0.96 |  | met |
+| THD at tt (stretch) | <= -50 dBc | -35.5 | | | | missed |
+| untrimmed output offset, sigma (stretch) | <= 3 mV | | | | 17.9 over the 27 samples that gave a value | missed; 3 of 30 samples ran out of time |
+| model corner against the transistors | <= 3 % | | | | | model not built |
 
-The open rows share one cause. With the gate line Vb fixed for slow_cold, each pair carries kappa = 6 times its nominal conductance in its two devices, and that common current reaches every OTRA input and output. The first-cut OTRA answers it with class-A input stages and a large output stage, which sets the supply current, the noise and the distortion. The pages First-cut measurements and Design review under doc/ give the block figures behind this, the review's findings and where each is covered.
+Startup is the worst of the 1 us and 1 ms ramps at each corner. The mismatch rows run 10 fixed-seed samples, the offset row 30.
+
+The open rows come from the OTRA. Its common-gate inputs and the mirror that forms its current difference carry 41 uA, which sets most of the noise, and its output stage passes supply ripple and loses gain over the 330 uA peaks that the pairs ask for. Mismatch samples in which the output stage's sourcing helper conducts at rest oscillate near 155 MHz. The pages Measurements and Design review under doc/ give the block figures behind this, and doc/failures/ keeps one note for each design attempt that fell short.
 
 ## Set-up and use
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with pip, GNU make, and the sign-off command `signoff`, which judges the design; only a last line of SIGNOFF PASS means signed off, and this revision ends in SIGNOFF FAIL while rows stand open in signoff/pending. The two commands below install the Python packages (numpy, scipy, control, pytest, matplotlib) first.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with pip, GNU make, and the sign-off command `signoff`, which judges the design; only a last line of SIGNOFF PASS means signed off. This revision ends in SIGNOFF OPEN: every row that fails stands in signoff/pending with its cause. The two commands below install the Python packages (numpy, scipy, control, pytest, matplotlib) first.
 
 Run the filter at the typical corner and print its figures:
 
@@ -80,7 +81,7 @@ Run the tests:
 
     make test
 
-Other targets: `make signoff` runs every configuration in signoff/ whole, `make blocks` runs the block benches at tt, slow_cold and fast_hot, and `make crossings` runs the trim search and the pair and OTRA benches at the crossings of the specification's ranges. CI runs `.ci/run`, which installs what it uses, runs `make test`, signs off every configuration and prints signoff/pending.
+Other targets: `make signoff` runs every configuration in signoff/ whole, `make blocks` runs the block benches at tt, slow_cold and fast_hot, and `make crossings` runs the trim search and each block's shortest bench at the crossings of the specification's ranges. CI runs `.ci/run`, which installs what it uses, runs `make test`, signs off every configuration and prints signoff/pending.
 
 ## Layout of the repository
 
