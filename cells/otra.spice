@@ -1,5 +1,5 @@
 * Operational transresistance amplifier
-.subckt otra inp inn out vcm ib vdd vss miller_side=21 rz_l=4
+.subckt otra inp inn out vcm ib vdd vss miller_side=20 rz_l=4
 
 * Bias from the 10 uA reference
 xref ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -76,23 +76,33 @@ xpull_src pull pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=27.6 l=2 ad=8.004 as=
 xpull_diode pull pull vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.25 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * Sourcing helper
-* The helper diode takes the push copy beyond 19 uA, and the helper adds 40
-* times that to the push current, so the stage keeps its gm when the pull
-* device is off. It idles at about 6 uA, near enough to conduction to follow
-* the gain node at once.
-xhelp_mirror hlp copy vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhelp_src hlp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xhelp_diode hlp hlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The catch device hands the helper diode whatever the copy mirror draws
+* beyond the pull diode's share, so the helper takes over where the pull
+* device lets go. Both mirror their share 20 times, and the stage keeps about
+* ten times the push device's gm however mismatch splits the rest current.
+* twice the bias replica, for a low Vgs at the sourcing peak
+xhelp_catch hlp help_bias pull vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a twentieth of the helper, the pull device's own ratio
+xhelp_diode hlp hlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.2 pF holds the helper gate against the output through Cgd, which
 * otherwise rings with the gate lines near 200 MHz
 xhelp_cap hlp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xhelp out hlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
+* Catch bias
+* smallest source from pbias
+xhelp_bias_src help_bias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* half the catch, so the helper idles near 5 uA at tt
+xhelp_bias_top help_bias help_bias help_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* matches the pull diode
+xhelp_bias_bottom help_mid help_mid vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.25 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* holds the catch gate against the pull node
+xhelp_bias_cap help_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * Miller compensation
-* A side of 21 um, 0.88 pF, gives the summers 50 degrees or more at every
-* corner and code (58 degrees at fast_hot, code 31); a larger side takes the
-* summers' bandwidth that the stopband needs at 12 MHz. Integrators pass
-* their own side.
+* A side of 20 um, 0.80 pF, gives the summers 55 degrees at fast_hot; 19 um
+* falls under 50 degrees there, and 21 um takes the summers' bandwidth that
+* the stopband needs at 12 MHz. Integrators pass their own side.
 xmiller gain miller_r sky130_fd_pr__cap_mim_m3_1 w={miller_side} l={miller_side}
 * 2.4 kohm at l = 4, a left-half-plane zero near the second poles; above
 * the zero the transresistance flattens at about this resistance, and with

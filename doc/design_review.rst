@@ -48,7 +48,7 @@ Findings of the first review
      - An uncascoded gain node gives a loaded Rm0 of 65 to 200 kohm.
      - breaks gain
      - An NMOS cascode on each input path and a cascoded PMOS mirror into
-       the gain node. Loaded Rm0 in place is 0.08 to 0.80 Mohm at tt, under the
+       the gain node. Loaded Rm0 in place is 0.08 to 0.81 Mohm at tt, under the
        3 Mohm budget, and the gain row is met at every corner.
      - ``inplace`` block prints Rm0; gain rows.
    * - DR-5
@@ -101,7 +101,7 @@ Findings of the first review
      - Drift and code needs were quoted from guesses; the crossings land
        near the code ends.
      - report rows wrong
-     - Drift is measured: -1.3 % at -40 C and -4.1 % at 85 C
+     - Drift is measured: 1.9 % at -40 C and -4.6 % at 85 C
        at tt. The trim search prints its code and flags a range end.
      - drift rows; ``make crossings`` runs the trim at the two code-end
        crossings.
@@ -139,22 +139,24 @@ Cases of the second review
        chosen code and both end codes. A mode of the whole filter through
        the gate lines, which no single output breaks, peaked near 170 MHz at
        code 18 until each line got 40 pF. Mismatch samples in which the
-       sourcing helper conducts at rest still oscillate near 155 MHz.
-     - Stability bench; the function bench fails if its two analysis
+       sourcing helper conducted at rest oscillated near 155 MHz, until the
+       helper took its drive from the current that the pull device gives
+       up. The common-mode clamp loops are not broken yet.
+     - Stability bench; the offset bench's 30 samples, which time out if
+       they do not settle; the function bench fails if its two analysis
        windows disagree, and the psrr bench if the output holds more than
-       its ripple tone. The oscillating samples are listed in
-       signoff/pending.
+       its ripple tone. The clamp loops are listed in signoff/pending.
    * - 3
      - Class-A common-gate inputs cannot carry the common current within
        the current budget.
      - Held. The first cut used 98 uA sinks and took 2.8 mA. The common-gate
        inputs now run at 41 uA with clamps for the common current beyond
-       20 uA, and the filter takes 1.94 mA at tt.
+       20 uA, and the filter takes 1.82 mA at tt.
      - supply_current row.
    * - 4
      - With the budgeted kappa, hot parts cannot be tuned to 4 MHz.
      - Held with the tracking gate line. The crossings trim to codes
-       10 to 26, inside the 0 to 31 range.
+       11 to 26, inside the 0 to 31 range.
      - ``make crossings`` prints the code reached at every crossing.
 
 Findings of the review of the first cut
@@ -181,7 +183,7 @@ run listed in the page Measurements.
      - breaks noise, supply_current
      - gb now comes from an nfet_01v8_lvt replica at vcm + Vt + 0.23 V,
        and the string runs from vref down to gb. Supply current is
-       1.94 mA. Noise is 364, 265 and 464 uVrms at
+       1.82 mA. Noise is 365, 269 and 453 uVrms at
        tt, slow_cold and fast_hot, still over 300 uVrms (see FC-2).
      - noise and supply_current rows; ``tune_gen`` block prints
        Vb - vcm - Vt.
@@ -203,9 +205,9 @@ run listed in the page Measurements.
        take the common current.
      - breaks thd, thd_mismatch
      - Not closed. The class-AB output stage with a sourcing helper no
-       longer cuts off, but THD is -35.5, -20.2 and -32.0 dBc. With
+       longer cuts off, but THD is -35.7, -24.0 and -33.8 dBc. With
        linear resistors in place of the pairs the OTRAs alone give
-       -15.2 dBc at tt.
+       -8.0 dBc at tt.
      - thd rows; ``linear_pairs`` block (OTRA distortion with the difference
        current only); ``pair_crossings`` block.
    * - FC-4
@@ -220,8 +222,8 @@ run listed in the page Measurements.
      - The push device's gate follows the quiet output, so supply ripple
        appears as its Vsg.
      - breaks psrr
-     - Not closed. psrr is 12.2 dB at tt. Each OTRA in place passes
-       -24 to -52 dB of supply to the output against -45 dB. Cascode
+     - Not closed. psrr is 12.6 dB at tt. Each OTRA in place passes
+       -24 to -53 dB of supply to the output against -45 dB. Cascode
        compensation on the NMOS cascode source met the supply budget but
        made the loops ring near 90 to 190 MHz (failure note "OTRA supply rejection through the Miller capacitor").
      - psrr rows; ``inplace`` block prints each OTRA's supply gain.
@@ -236,17 +238,16 @@ run listed in the page Measurements.
    * - FC-7
      - The class-A sinks' mismatch sets a 99 mV offset and the mismatch rows.
      - breaks gain_mismatch, thd_mismatch
-     - Input offset is 0.72 to 1.06 mV sigma per OTRA at tt (1 mV asked).
-       gain_mismatch is still -0.76 to 0.91 dB over 10 samples.
+     - Input offset is 0.73 to 1.01 mV sigma per OTRA at tt (1 mV asked).
+       gain_mismatch is still -0.75 to 0.85 dB over 10 samples.
      - mismatch rows; ``offset`` block over 30 fixed-seed samples.
    * - FC-8
      - Mirror boosters leave the mirror in triode at fast_hot.
      - breaks gain, function at fast_hot
      - The boosters are gone and the gain row is met at every corner. At the
-       THD peaks the helper sources (up to 0.15 V at every corner), the
-       clamp drive devices (0.076 V at tt, 0.089 V at fast_hot) and, at
-       slow_cold, the mirror of one OTRA (0.097 V) still leave saturation,
-       against the 50 mV margin asked.
+       THD peaks the common-mode clamps' drive devices (up to 0.09 V)
+       and, at slow_cold, the mirror (up to 0.09 V) still leave
+       saturation, against the 50 mV margin asked.
      - ``saturation`` block prints the least margin by device.
    * - FC-9
      - The regulated-cascode boosters had no stability check.

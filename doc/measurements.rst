@@ -22,7 +22,7 @@ How the filter behaves
 
 The filter tunes to 4 MHz at every corner and crossing with a replica-set
 gate line, so the pairs' kappa stays near 2.6 to 4.3 and the untrimmed corner
-spreads only from 3.11 to 4.73 MHz. Supply current,
+spreads only from 3.19 to 4.59 MHz. Supply current,
 passband gain, corner and both stability rows are met at every corner.
 
 The open rows come from the OTRA. Its common-gate inputs run at 41 uA in
@@ -48,21 +48,21 @@ in uVrms.
      - slow_cold
      - fast_hot
    * - pairs
-     - 157
-     - 106
-     - 204
+     - 158
+     - 108
+     - 200
    * - dummy pairs
      - 79
-     - 53
-     - 101
+     - 54
+     - 98
    * - seven OTRAs
      - 315
-     - 233
-     - 400
+     - 237
+     - 391
    * - bias
-     - 36
-     - 29
-     - 41
+     - 35
+     - 28
+     - 39
    * - output buffer
      - 34
      - 31
@@ -74,27 +74,27 @@ in uVrms.
    * - bench sources
      - 3
      - 2
-     - 3
+     - 4
    * - OTRA sensing devices (xcg)
      - 203
-     - 164
-     - 229
+     - 166
+     - 225
    * - OTRA mirror diodes (xmir)
      - 157
-     - 108
-     - 207
+     - 110
+     - 202
    * - OTRA mirror outputs (xmir_out)
-     - 156
-     - 108
-     - 208
+     - 157
+     - 110
+     - 203
    * - OTRA returns (xret)
      - 52
-     - 26
-     - 81
+     - 27
+     - 79
    * - total
-     - 364
-     - 265
-     - 464
+     - 365
+     - 269
+     - 453
 
 The OTRA's own input-referred current noise at 1 MHz by role, from the
 ``otra`` block with the pairs' conductance at each input made noiseless,
@@ -118,7 +118,7 @@ input.
      - 1.67
      - 2.20
    * - copies
-     - 3.69
+     - 3.68
      - 3.37
      - 3.98
    * - return
@@ -130,20 +130,20 @@ input.
      - 0.25
      - 0.66
    * - bias
-     - 0.52
-     - 0.60
-     - 0.49
+     - 0.50
+     - 0.58
+     - 0.47
    * - output stage
-     - 0.26
-     - 0.23
-     - 0.30
+     - 0.25
+     - 0.21
+     - 0.29
    * - compensation
-     - 0.038
-     - 0.039
      - 0.035
+     - 0.035
+     - 0.032
    * - whole OTRA
      - 5.68
-     - 5.02
+     - 5.01
      - 6.24
 
 The plan's lines are 3.5 nV/rtHz for each sensing device and 2 pA/rtHz
@@ -163,59 +163,120 @@ Each OTRA in the filter at code 18, from the ``inplace`` block at tt.
      - input at 2 MHz, ohm
      - supply to output at 1 MHz, dB
    * - c1_y
-     - 0.80
-     - 1.10
-     - 1000
-     - -29.4
+     - 0.81
+     - 1.13
+     - 997
+     - -29.5
    * - c1_b2
-     - 0.78
-     - 1.67
-     - 1037
-     - -23.8
+     - 0.79
+     - 1.62
+     - 1034
+     - -24.7
    * - l2_x
      - 0.80
-     - 1.57
+     - 1.63
      - 1075
      - -24.4
    * - l2_b1
      - 0.08
-     - 2.62
+     - 2.42
      - 1058
-     - -42.0
+     - -42.8
    * - l2_b2
-     - 0.80
-     - 1.73
-     - 1065
-     - -23.9
+     - 0.81
+     - 1.68
+     - 1064
+     - -24.8
    * - c3_y
      - 0.56
-     - 1.51
-     - 953
+     - 1.54
+     - 952
      - -29.6
    * - c3_b1
      - 0.08
-     - 2.40
-     - 1028
-     - -52.7
+     - 2.34
+     - 1027
+     - -52.8
 
-At slow_cold and fast_hot Cp spans 1.27 to 2.89 and 1.00 to 2.02 pF, and the input
-impedance 1144 to 1406 and 700 to 761 ohm. The supply gains add to -11.5
+At slow_cold and fast_hot Cp spans 1.29 to 2.92 and 1.04 to 2.04 pF, and the input
+impedance 1133 to 1395 and 703 to 763 ohm. The supply gains add to -12.0
 dB at tt.
 
-Input offset over 30 fixed-seed samples is 0.72 to 1.06 mV sigma per
+Input offset over 30 fixed-seed samples is 0.73 to 1.01 mV sigma per
 OTRA at tt (``offset`` block).
 
+The OTRA's budget lines against the block run and the sign-off run. A
+range spans tt, slow_cold and fast_hot, and the seven OTRAs where they are
+measured in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget line
+     - Planned
+     - Measured
+     - Held
+   * - quiescent current
+     - 200 uA or less
+     - not printed for one OTRA; the filter takes 1.82 mA
+     - not shown
+   * - sensing device noise
+     - 3.5 nV/rtHz or less
+     - 1.67 to 2.20 nV/rtHz
+     - yes
+   * - class-AB devices, copies and return, per input
+     - 2 pA/rtHz or less
+     - 2.42 to 2.90 pA/rtHz, mostly the mirror
+     - no
+   * - input impedance at 2 MHz
+     - 300 ohm or less, p and n within 5 %
+     - 703 to 1395 ohm in place, p and n within 1.7 %
+     - no; p and n yes
+   * - local loops over -250 to +250 uA
+     - 60 degrees or more
+     - the clamp loops are not broken or swept
+     - not shown
+   * - input offset
+     - 1 mV sigma or less
+     - 0.71 to 1.08 mV sigma over 30 samples
+     - no
+   * - distortion with the real pairs
+     - -50 dBc or better
+     - filter THD -35.7 dBc at tt; the OTRAs with linear pairs -8.0 dBc
+     - no
+   * - loaded DC transresistance
+     - 3 Mohm or more
+     - 0.08 to 2.10 Mohm in place; 4.04 to 6.02 Mohm alone
+     - no
+   * - saturation margin
+     - 50 mV or more
+     - -92 mV at the THD peaks
+     - no
+   * - p/n path match
+     - 0.1 % systematic, 1 degree at 12 MHz
+     - 0.26 to 0.47 %, -8.9 to -6.3 degrees
+     - no
+   * - loop phase margin
+     - 55 degrees or more
+     - 55.5 degrees least, at the chosen and both end codes
+     - yes
+   * - supply to output in place
+     - -45 dB or less each, -36 dB together
+     - -24.4 to -52.8 dB each, -12.0 dB together
+     - no
+
 The least saturation margins at the THD peaks at tt (``saturation`` block)
-are -146 mV (xl2.xotra_b2.xhelp_src), -76 mV (xc3.xotra_y.xcm_nsub). At slow_cold they are -148 mV (xl2.xotra_x.xhelp_src), -97 mV (xc3.xotra_y.xmir_out), -96 mV (xc3.xotra_y.xmir). The helper's source is meant
-to leave saturation when the helper turns on, but the plan asks for 50 mV
-inside saturation for every saturated device.
+are -76 mV (xc3.xotra_y.xcm_nsub), -51 mV (xc3.xotra_y.xmir_out). At slow_cold they are -92 mV (xc3.xotra_y.xmir_out), -91 mV (xc3.xotra_y.xmir). The clamp drive devices leave saturation
+as the clamps take the common current at the peaks, and the mirror at
+slow_cold has too little headroom above the input cascodes. The plan asks
+for 50 mV inside saturation for every saturated device.
 
 Distortion
 ----------
 
 The ``linear_pairs`` block replaces each pair with one 5 kohm resistor into
 its a input, so each OTRA input stage sees only the difference current and
-its inputs lose their balance. The filter then gives -15.2, -12.5, -15.6 dBc at tt,
+its inputs lose their balance. The filter then gives -8.0, -9.6, -13.4 dBc at tt,
 slow_cold and fast_hot, worse than with the real pairs. One pair alone
 gives -43.7 to -41.0 dBc (table below), so the OTRAs set most of the filter's
 distortion. From
@@ -229,26 +290,26 @@ HD2 in this table at tt.
      - THD, dBc
      - HD2, dBc
    * - none
-     - -35.5
-     - -40.8
+     - -35.7
+     - -39.7
    * - c1_y
-     - -30.7
-     - -33.0
+     - -30.6
+     - -32.6
    * - c1_b2
-     - -35.2
-     - -53.1
+     - -34.9
+     - -64.2
    * - l2_x
-     - -35.0
-     - -42.7
+     - -33.1
+     - -41.2
    * - l2_b1
-     - -33.4
-     - -40.8
+     - -33.7
+     - -40.3
    * - l2_b2
-     - -28.7
+     - -29.1
      - -31.7
    * - c3_b1
-     - -33.6
-     - -39.0
+     - -33.7
+     - -37.6
 
 One pair with its drains held at vcm, driven at 155 mV and 1 MHz, from the
 ``pair_crossings`` block at the five crossings of process and temperature:
@@ -405,65 +466,65 @@ crossing run.
      - vref peak, uA
      - least OTRA margin, mV
    * - ss_cold_high_supply
-     - 25
-     - 4.01
-     - 3.26
+     - 24
+     - 4.02
+     - 3.37
      - 4.31
      - -42.0
-     - 753
+     - 748
      - 52
-     - -160 (xotra.xhelp_src)
+     - -58 (xotra.xcm_nsub)
    * - ff_hot_low_supply
      - 14
-     - 4.00
-     - 4.56
+     - 3.96
+     - 4.51
      - 2.60
      - -43.1
-     - 896
+     - 887
      - 54
-     - -198 (xotra.xhelp_src)
+     - -89 (xotra.xcm_nsub)
    * - ff_passives_high
-     - 21
-     - 3.96
-     - 3.62
+     - 23
+     - 3.98
+     - 3.44
      - 3.18
      - -43.6
-     - 836
+     - 832
      - 48
-     - -189 (xotra.xhelp_src)
+     - -76 (xotra.xcm_nsub)
    * - ss_passives_low
      - 14
-     - 3.95
-     - 4.50
+     - 4.04
+     - 4.60
      - 3.15
      - -43.6
-     - 807
+     - 798
      - 59
-     - -167 (xotra.xhelp_src)
+     - -86 (xotra.xcm_nsub)
    * - ss_hot_cap_high
      - 26
-     - 3.97
-     - 3.11
+     - 3.98
+     - 3.13
      - 2.58
      - -42.1
-     - 978
+     - 972
      - 47
-     - -168 (xotra.xhelp_src)
+     - -92 (xotra.xcm_nsub)
    * - ff_cold_cap_low
-     - 10
-     - 4.03
-     - 5.19
+     - 11
+     - 4.04
+     - 5.04
      - 4.34
      - -41.0
-     - 694
+     - 688
      - 60
-     - -194 (xotra.xhelp_src)
+     - -85 (xotra.xmir_out)
    * - ss_cold_cap_low
-     - 15
-     - 4.02
-     - 4.44
+     - 14
+     - 3.98
+     - 4.53
      - 4.31
      - -42.0
-     - 694
+     - 684
      - 65
-     - -168 (xotra.xhelp_src)
+     - -90 (xotra.xmir_out)

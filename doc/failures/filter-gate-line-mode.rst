@@ -40,7 +40,7 @@ development run at tt, gave:
      - THD at tt, slow_cold, fast_hot (dBc)
    * - none
      - 5.4 mV peak to peak
-     - -35.5, -20.2, -32.0
+     - -35.7, -24.0, -33.8
    * - removed
      - settled, no ripple
      - -13.0, -9.8, -24.0
@@ -54,7 +54,28 @@ development run at tt, gave:
      - not finished
      - -21.7, -16.7, -34.6
 
-The THD row depends on the helper, so it stays as it was, and the
-oscillating samples are listed as open. The helper needs a gate node of
-lower impedance at rest and a threshold that mismatch cannot reach, which
-the output stage's current budget does not leave room for yet.
+The THD row depends on the helper, so it could not simply go. The helper
+needed a threshold that mismatch cannot reach.
+
+At rest the old helper's mirror drew 18.1 uA against 17.9 uA from its
+source, so its threshold sat about 1 % from the rest point and was set by
+two devices of 0.5 um2. In the oscillating sample four OTRAs had their
+helper conducting at rest, up to 34.5 uA, and the whole filter rang at
+143 MHz on every gain node, helper gate and vcm.
+
+The fix is a catch device on the pull node. It hands the helper diode
+whatever the copy mirror draws beyond the pull diode's share, which is
+exactly the current that the pull device gives up, and both the pull device
+and the helper mirror their share 20 times. The stage keeps about ten times
+the push device's gm however mismatch splits the rest current, and the
+helper idles at 4.7 to 5.7 uA. A replica of two diodes at about 0.5 uA sets
+the split. A replica device of half and of a quarter of the catch's width
+left the helper idling at 11 to 16 uA, and one of twice its width at 2.5 uA
+let a 23 MHz tail after power-up grow to 136 uV.
+
+All 30 samples of the offset bench now settle, and THD improves at
+slow_cold and fast_hot. The old helper's idle gm had widened the summers'
+band, so the stopband at 12 MHz lost about 0.2 dB in the ac bench at the
+same Miller capacitor. The summers' capacitor went from 21 to 20 um, which
+keeps 55 degrees at fast_hot (see "Stopband attenuation set by the OTRA's
+speed").

@@ -36,3 +36,6 @@ about 1 dB of stopband and moved the summers' main crossings from 46 to
 above the 100 um2 that the gain_mismatch row needs.
 
 Attenuation at slow_cold stays at about 23 dB with this compensation.
+Since the sourcing helper stopped idling in conduction the summers use a
+20 um capacitor with the same 2.4 kohm, 55.5 degrees at fast_hot in the
+sign-off run (see "Stopband attenuation set by the OTRA's speed").

@@ -26,6 +26,6 @@ This is open at fast_hot, and the loops also cross again between 155 and
 190 MHz at tt code 0 and at fast_hot (see "OTRA sourcing helper rings with the gate lines").
 
 The recrossings came from the zero resistor, and the summers now use a
-21 um capacitor with 2.4 kohm and the c3 integrator 1.0 kohm (see "OTRA
-loops rising through unity near 150 MHz"). The stability bench now gives
-58 degrees or more at every corner and code.
+20 um capacitor with 2.4 kohm and the c3 integrator 1.0 kohm (see "OTRA
+loops rising through unity near 150 MHz"). The stability bench gives 55.5
+degrees or more at every corner and code in the sign-off run.

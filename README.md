@@ -2,7 +2,7 @@
 
 shelf-ladder is the receive anti-alias filter of an Ethernet PHY's analog front end on SKY130: a third-order Butterworth low-pass filter with a 4 MHz corner, tuned by a 5-bit code. It is a wave active filter. Each element of a doubly terminated LC ladder (shunt C1, series L2, shunt C3) is replaced by its wave equivalent built from operational transresistance amplifiers (OTRAs), and every resistor is a pair of nfet_01v8_lvt devices in triode whose gate-voltage difference sets its conductance. The two devices of a pair share their signal terminal and end on the two inputs of an OTRA, so their even-order currents cancel in the OTRA's current difference.
 
-This revision replaces the first cut's fixed gate line with one that tracks the pairs' threshold, and its class-A OTRA inputs with wide common-gate inputs, class-AB clamps and a class-AB output stage. The filter tunes to 4 MHz and its loops keep their margins at every corner, and it meets its supply current and passband gain. Some mismatch samples oscillate near 155 MHz after power-up. Noise, distortion, supply rejection, the stopband at slow_cold and the mismatch rows are still open (see Results and signoff/pending).
+This revision replaces the first cut's fixed gate line with one that tracks the pairs' threshold, and its class-A OTRA inputs with wide common-gate inputs, class-AB clamps and a class-AB output stage. The filter tunes to 4 MHz and its loops keep their margins at every corner, and it meets its supply current and passband gain. Noise, distortion, supply rejection, the stopband at slow_cold and the mismatch rows are still open (see Results and signoff/pending).
 
 ## Block diagram
 
@@ -23,7 +23,7 @@ This revision replaces the first cut's fixed gate line with one that tracks the 
 
 | Block | File | Job |
 |---|---|---|
-| otra | cells/otra.spice | wide common-gate inputs held at vcm by a replica, resistor returns, class-AB common-mode clamps, cascoded PMOS mirror forming the current difference, class-AB Miller-compensated output with a sourcing helper |
+| otra | cells/otra.spice | wide common-gate inputs held at vcm by a replica, resistor returns, class-AB common-mode clamps, cascoded PMOS mirror forming the current difference, class-AB Miller-compensated output whose sourcing helper takes over the current that the pull device gives up |
 | mosc_pair | cells/mosc_pair.spice | two nfet_01v8_lvt 18.7/5.5 um in triode, body at vcm, about 200 uS (5 kohm) at the trimmed code |
 | wave_c1, wave_l2, wave_c3 | cells/wave_*.spice | the three wave sections, with dummy pairs and capacitors that balance each OTRA's inputs |
 | wave_core | cells/wave_core.spice | the three sections wired as a ladder |
@@ -47,27 +47,27 @@ Figures come from the schematic (every block as transistors, no layout yet) in t
 
 | Row | Limit | tt | slow_cold | fast_hot | Mismatch at tt | Status |
 |---|---|---|---|---|---|---|
-| Main function: least margin of the 1 MHz and 12 MHz tones | >= 0 dB | -0.14 | 0.07 | 0.29 |  | missed; at tt alone missed |
-| -3 dB corner at the chosen code | 3.8 to 4.2 MHz | 4.01 | 3.95 | 4.00 |  | met |
-| -3 dB corner at code 18 (report) | none | 4.01 | 3.11 | 4.73 |  | reported |
-| corner change 27 C to -40 C (report) | none | -1.35 | -0.55 | 5.17 |  | reported |
-| corner change 27 C to 85 C (report) | none | -4.09 | -2.74 | -10.1 |  | reported |
-| passband gain at 100 kHz | -0.5 to 0.5 dB | 0.28 | 0.03 | 0.08 | -0.76 to 0.91 (10 samples) | met; mismatch missed |
-| attenuation at 12 MHz | >= 24 dB | 24.7 | 23.2 | 24.6 |  | missed |
-| THD, 150 mV peak at 1 MHz | <= -40 dBc | -35.5 | -20.2 | -32.0 | -35.3 to -26.6 (10 samples) | missed; mismatch missed |
-| rejection of 20 mV supply ripple at 1 MHz | >= 30 dB | 12.2 | 12.1 | 11.9 |  | missed |
-| output noise, 10 kHz to 8 MHz | <= 300 uVrms | 364 | 265 | 464 |  | missed |
-| supply current, idle | <= 2 mA | 1.94 | tt only | tt only |  | met |
-| least OTRA loop phase margin | >= 50 deg | 69.6 | 80.8 | 58.0 |  | met |
-| output buffer phase margin | >= 60 deg | 73.6 | 80.2 | 67.3 |  | met |
+| Main function: least margin of the 1 MHz and 12 MHz tones | >= 0 dB | -0.13 | -0.32 | 0.19 |  | missed; at tt alone missed |
+| -3 dB corner at the chosen code | 3.8 to 4.2 MHz | 3.98 | 4.03 | 4.03 |  | met |
+| -3 dB corner at code 18 (report) | none | 3.98 | 3.19 | 4.59 |  | reported |
+| corner change 27 C to -40 C (report) | none | 1.86 | -0.83 | 3.34 |  | reported |
+| corner change 27 C to 85 C (report) | none | -4.62 | -3.38 | -8.32 |  | reported |
+| passband gain at 100 kHz | -0.5 to 0.5 dB | 0.27 | 0.02 | 0.08 | -0.75 to 0.85 (10 samples) | met; mismatch missed |
+| attenuation at 12 MHz | >= 24 dB | 25.0 | 23.3 | 24.7 |  | missed |
+| THD, 150 mV peak at 1 MHz | <= -40 dBc | -35.7 | -24.0 | -33.8 | -35.3 to -25.7 (10 samples) | missed; mismatch missed |
+| rejection of 20 mV supply ripple at 1 MHz | >= 30 dB | 12.6 | 12.5 | 12.8 |  | missed |
+| output noise, 10 kHz to 8 MHz | <= 300 uVrms | 365 | 269 | 453 |  | missed |
+| supply current, idle | <= 2 mA | 1.82 | tt only | tt only |  | met |
+| least OTRA loop phase margin | >= 50 deg | 65.7 | 77.0 | 55.5 |  | met |
+| output buffer phase margin | >= 60 deg | 73.7 | 80.2 | 67.4 |  | met |
 | start-up, worst of 1 us and 1 ms ramps | <= 20 us | 1.77 | 2.42 | 0.96 |  | met |
-| THD at tt (stretch) | <= -50 dBc | -35.5 | | | | missed |
-| untrimmed output offset, sigma (stretch) | <= 3 mV | | | | 17.9 over the 27 samples that gave a value | missed; 3 of 30 samples ran out of time |
+| THD at tt (stretch) | <= -50 dBc | -35.7 | | | | missed |
+| untrimmed output offset, sigma (stretch) | <= 3 mV | | | | 20.0 over 30 samples | missed |
 | model corner against the transistors | <= 3 % | | | | | model not built |
 
 Startup is the worst of the 1 us and 1 ms ramps at each corner. The mismatch rows run 10 fixed-seed samples, the offset row 30.
 
-The open rows come from the OTRA. Its common-gate inputs and the mirror that forms its current difference carry 41 uA, which sets most of the noise, and its output stage passes supply ripple and loses gain over the 330 uA peaks that the pairs ask for. Mismatch samples in which the output stage's sourcing helper conducts at rest oscillate near 155 MHz. The pages Measurements and Design review under doc/ give the block figures behind this, and doc/failures/ keeps one note for each design attempt that fell short.
+The open rows come from the OTRA. Its common-gate inputs and the mirror that forms its current difference carry 41 uA, which sets most of the noise, and its output stage passes supply ripple and loses gain over the 330 uA peaks that the pairs ask for. The pages Measurements and Design review under doc/ give the block figures behind this, and doc/failures/ keeps one note for each design attempt that fell short.
 
 ## Set-up and use
 
