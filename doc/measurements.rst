@@ -21,9 +21,9 @@ How the filter behaves
 ----------------------
 
 The filter tunes to 4 MHz at every corner and crossing with a replica-set
-gate line, so the pairs' kappa stays near 2.6 to 4.3 and the untrimmed corner
-spreads only from 3.19 to 4.59 MHz. Supply current,
-passband gain, corner and both stability rows are met at every corner.
+gate line, so the pairs' kappa stays between 2.6 and 4.3 and the untrimmed
+corner spreads only from 3.19 to 4.59 MHz. Supply current, passband gain,
+corner and both stability rows are met at every corner.
 
 The open rows come from the OTRA. Its common-gate inputs run at 41 uA in
 weak inversion, and the PMOS mirror that forms the current difference
@@ -198,8 +198,8 @@ Each OTRA in the filter at code 18, from the ``inplace`` block at tt.
      - 1027
      - -52.8
 
-At slow_cold and fast_hot Cp spans 1.29 to 2.92 and 1.04 to 2.04 pF, and the input
-impedance 1133 to 1395 and 703 to 763 ohm. The supply gains add to -12.0
+At slow_cold and fast_hot Cp spans 1.29 to 2.92 and 1.04 to 2.04 pF, and
+the input impedance 1133 to 1395 and 703 to 763 ohm. The supply gains add to -12.0
 dB at tt.
 
 Input offset over 30 fixed-seed samples is 0.73 to 1.01 mV sigma per
@@ -266,9 +266,11 @@ measured in place.
      - no
 
 The least saturation margins at the THD peaks at tt (``saturation`` block)
-are -76 mV (xc3.xotra_y.xcm_nsub), -51 mV (xc3.xotra_y.xmir_out). At slow_cold they are -92 mV (xc3.xotra_y.xmir_out), -91 mV (xc3.xotra_y.xmir). The clamp drive devices leave saturation
-as the clamps take the common current at the peaks, and the mirror at
-slow_cold has too little headroom above the input cascodes. The plan asks
+are -76 mV (xc3.xotra_y.xcm_nsub) and -51 mV (xc3.xotra_y.xmir_out). At
+slow_cold they are -92 mV (xc3.xotra_y.xmir_out) and -91 mV
+(xc3.xotra_y.xmir). The clamp drive devices leave saturation as the clamps
+take the common current at the peaks, and the mirror at slow_cold has too
+little headroom above the input cascodes. The plan asks
 for 50 mV inside saturation for every saturated device.
 
 Distortion
@@ -276,12 +278,11 @@ Distortion
 
 The ``linear_pairs`` block replaces each pair with one 5 kohm resistor into
 its a input, so each OTRA input stage sees only the difference current and
-its inputs lose their balance. The filter then gives -8.0, -9.6, -13.4 dBc at tt,
-slow_cold and fast_hot, worse than with the real pairs. One pair alone
-gives -43.7 to -41.0 dBc (table below), so the OTRAs set most of the filter's
-distortion. From
-the ``dummies`` block, removing one dummy pair at a time gives the THD and
-HD2 in this table at tt.
+its inputs lose their balance. The filter then gives -8.0, -9.6 and -13.4
+dBc at tt, slow_cold and fast_hot, worse than with the real pairs. One pair
+alone gives -43.7 to -41.0 dBc (table below), so the OTRAs set most of the
+filter's distortion. From the ``dummies`` block, removing one dummy pair at
+a time gives the THD and HD2 in this table at tt.
 
 .. list-table::
    :header-rows: 1
