@@ -90,6 +90,6 @@ Other targets: `make signoff` runs every configuration in signoff/ whole, `make 
 | cells/ | one block a file, hand-written SPICE, and the tuning generator with its output |
 | benches/ | the sign-off benches as plain ngspice decks; benches/blocks/ holds the block benches |
 | shelf_ladder/ | raw-file reader, measurements, trim search, the sign-off command benches and the block runner |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations of the filter and of the core alone, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted fault in tests/faults/ |
 | doc/ | design review, measurements and one note per design failure under doc/failures/ |
