@@ -5,7 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := function ac thd noise psrr idd
 CORNERS := tt slow_cold fast_hot
 
-.PHONY: all deps build test tt signoff crossings blocks clean
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all deps build layout plots test tt signoff crossings blocks clean
 
 all: build
 
@@ -13,8 +15,22 @@ all: build
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
+# Draw the core with Magic; the GDS is built, never committed
+layout: build/layout/wave_core.gds
+
+build/layout/wave_core.gds: layout/wave_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && { LAYOUT_OUT=. magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/wave_core.tcl \
+	    > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }; }
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+# Picture of the drawn core for the documents
+plots: layout
+	$(PYTHON) layout/plot_layout.py build/layout/wave_core.gds doc/wave_core_layout.png
+
 # Regenerate the tuning netlist and check it against the committed one
-build: deps
+build: deps layout
 	@mkdir -p build/cells
 	$(PYTHON) cells/gen_tune_gen.py build/cells/tune_gen.spice
 	@cmp -s build/cells/tune_gen.spice cells/tune_gen.spice || \

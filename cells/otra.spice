@@ -1,5 +1,5 @@
 * Operational transresistance amplifier
-.subckt otra inp inn out vcm ib vdd vss miller_side=20 rz_l=4
+.subckt otra inp inn out vcm ib vdd vss miller_side=21 rz_l=4
 
 * Bias from the 10 uA reference
 xref ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -10,8 +10,8 @@ xpref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd
 * 12.2 kohm sets 41 uA at 0.5 V, the quietest way to carry the input current.
 * The clamps carry the common current beyond about 20 uA, so the inputs need
 * no more than this.
-xret_p inp vss vss sky130_fd_pr__res_high_po w=2.85 l=105
-xret_n inn vss vss sky130_fd_pr__res_high_po w=2.85 l=105
+xret_p inp vss vss sky130_fd_pr__res_high_po_2p85 l=105
+xret_n inn vss vss sky130_fd_pr__res_high_po_2p85 l=105
 
 * Common-gate inputs
 * Weak inversion at 41 uA for the lowest voltage noise per current
@@ -100,14 +100,16 @@ xhelp_bias_bottom help_mid help_mid vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=
 xhelp_bias_cap help_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Miller compensation
-* A side of 20 um, 0.80 pF, gives the summers 55 degrees at fast_hot; 19 um
-* falls under 50 degrees there, and 21 um takes the summers' bandwidth that
-* the stopband needs at 12 MHz. Integrators pass their own side.
+* A side of 21 um, 0.88 pF, holds the summers above 50 degrees at fast_hot
+* and code 31 on the extracted core, whose wiring adds about 170 fF to the
+* gain node and 350 fF to the output; 20 um gave 47 degrees there. A larger
+* side takes the summers' bandwidth that the stopband needs at 12 MHz.
+* Integrators pass their own side.
 xmiller gain miller_r sky130_fd_pr__cap_mim_m3_1 w={miller_side} l={miller_side}
 * 2.4 kohm at l = 4, a left-half-plane zero near the second poles; above
 * the zero the transresistance flattens at about this resistance, and with
 * 3.8 kohm the summers' loops rose back through unity near 150 MHz
-xmiller_zero miller_r out vss sky130_fd_pr__res_high_po w=0.69 l={rz_l}
+xmiller_zero miller_r out vss sky130_fd_pr__res_high_po_0p69 l={rz_l}
 
 * Common-mode clamps
 * detector: PMOS pair, both inputs against vcm, 2.5 uA a side
@@ -118,7 +120,7 @@ xcm_r1 cgn vcm ctail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 p
 xcm_r2 cgn vcm ctail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * NMOS clamp gate
 xcm_nsub cgn ca vss vss sky130_fd_pr__nfet_01v8_lvt w=2.2 l=4 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xcm_rn cgn cgn_ref vss sky130_fd_pr__res_high_po w=0.35 l=645
+xcm_rn cgn cgn_ref vss sky130_fd_pr__res_high_po_0p35 l=645
 xcm_nref cgn_ref cgn_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcm_nref_src cgn_ref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * PMOS clamp gate
@@ -126,7 +128,7 @@ xcm_ad ca ca vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58
 xcm_am cam ca vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcm_ac cgp gate_cg cam vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcm_psub cgp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.3 l=2 ad=1.247 as=1.247 pd=9.18 ps=9.18
-xcm_rp cgp cgp_ref vss sky130_fd_pr__res_high_po w=0.35 l=645
+xcm_rp cgp cgp_ref vss sky130_fd_pr__res_high_po_0p35 l=645
 xcm_pref cgp_ref cgp_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=7 as=7 pd=49 ps=49
 xcm_pref_snk cgp_ref ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * clamps
@@ -135,7 +137,4 @@ xclamp_nn inn cgn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd
 xclamp_pp inp cgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=7 as=7 pd=49 ps=49
 xclamp_pn inn cgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=7 as=7 pd=49 ps=49
 
-* Wire loads
-cwgain gain vss 5f
-cwmir mir_in vss 10f
 .ends otra

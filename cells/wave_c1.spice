@@ -24,11 +24,4 @@ xpair_b2_a2 a2 nb pb ga gb vcm mosc_pair
 xpair_b2_fb b2 nb pb ga gb vcm mosc_pair
 xpair_b2_dummy vcm pb nb ga gb vcm mosc_pair
 
-* Wire loads
-cwy y vss 20f
-cwb2 b2 vss 20f
-cwpy py vss 10f
-cwny ny vss 10f
-cwpb pb vss 10f
-cwnb nb vss 10f
 .ends wave_c1

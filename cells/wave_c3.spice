@@ -23,11 +23,4 @@ xpair_b1_a1 a1 nb pb ga gb vcm mosc_pair
 xpair_b1_fb b1 nb pb ga gb vcm mosc_pair
 xpair_b1_dummy vcm pb nb ga gb vcm mosc_pair
 
-* Wire loads
-cwy y vss 20f
-cwb1 b1 vss 20f
-cwpy py vss 10f
-cwny ny vss 10f
-cwpb pb vss 10f
-cwnb nb vss 10f
 .ends wave_c3

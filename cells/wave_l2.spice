@@ -29,14 +29,4 @@ xpair_b2_x x p2 n2 ga gb vcm mosc_pair
 xpair_b2_fb b2 n2 p2 ga gb vcm mosc_pair
 xpair_b2_dummy vcm n2 p2 ga gb vcm mosc_pair
 
-* Wire loads
-cwx x vss 20f
-cwb1 b1 vss 20f
-cwb2 b2 vss 20f
-cwpx px vss 10f
-cwnx nx vss 10f
-cwp1 p1 vss 10f
-cwn1 n1 vss 10f
-cwp2 p2 vss 10f
-cwn2 n2 vss 10f
 .ends wave_l2

@@ -54,12 +54,82 @@ GATE_LOOPS = {
 }
 
 
-def write_cells(folder):
+def subcircuit(text, name):
+    """The lines of one subcircuit of a netlist, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\s*\.subckt\s+{name}\s.*?^\s*\.ends\b.*?$", text, re.M | re.S | re.I)
+    if not match:
+        raise spice.SimulationError(f"the netlist holds no subcircuit {name}")
+    return match.group(0).splitlines()
+
+
+def terminals(tokens):
+    """Indices of the node tokens of one element line."""
+    kind = tokens[0][0].lower()
+    if kind in "cr":
+        return [1, 2]
+    if kind == "x":
+        model = next((i for i, token in enumerate(tokens) if i > 0 and "=" not in token
+                      and token.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            raise spice.SimulationError(f"cannot read the element {tokens[0]} of the extracted core")
+        return list(range(1, model))
+    raise spice.SimulationError(f"unexpected element {tokens[0]} in the extracted core")
+
+
+def probed_core(text):
+    """The extracted core, renamed, with each OTRA's output split from its load."""
+    lines = subcircuit(text, "wave_core")
+    lines[0] = re.sub(r"\.subckt\s+wave_core\b", ".subckt wave_core_probed", lines[0], flags=re.I)
+    probes = []
+    for name, loop in OUTPUT_LOOPS.items():
+        net = loop.load.split(".")[-1]
+        inside = loop.path.split(".")[-1] + "_" + loop.instance + "_"
+        drivers = 0
+        for index, line in enumerate(lines[1:-1], start=1):
+            tokens = line.split()
+            if not tokens or tokens[0].startswith("*"):
+                continue
+            nodes = terminals(tokens)
+            if net not in (tokens[i] for i in nodes):
+                continue
+            if not any(tokens[i].startswith(inside) for i in nodes):
+                continue
+            for i in nodes:
+                if tokens[i] == net:
+                    tokens[i] = f"{net}_drv"
+            lines[index] = " ".join(tokens)
+            drivers += 1
+        if drivers == 0:
+            raise spice.SimulationError(f"cannot find the output devices of {name} in the extracted core")
+        probes += [f"vinj_{name} {net} {net}_drv dc 0 ac {{av_{name}}}",
+                   f"iinj_{name} 0 {net}_drv dc 0 ac {{ai_{name}}}"]
+    return "\n".join(lines[:-1] + probes + lines[-1:]) + "\n"
+
+
+def extracted(run):
+    """True when signoff hands the drawn core's extracted netlist."""
+    return "wave_core" not in run.higher
+
+
+def write_cells(run):
     """Copies of the higher cells and of the looped leaf cells, with every probe; return the include."""
-    texts = {cell: (spice.CELLS / f"{cell}.spice").read_text() for cell in spice.HIGHER_CELLS}
+    folder = run.folder
+    texts = {cell: (spice.CELLS / f"{cell}.spice").read_text() for cell in run.higher}
+
+    if extracted(run):
+        core = probed_core(run.netlist.read_text())
+        pattern = re.compile(r"^(xcore\s.*\s)wave_core(\s*)$", re.M)
+        text, count = pattern.subn(r"\g<1>wave_core_probed\g<2>", texts["shelf_ladder"])
+        if count != 1:
+            raise spice.SimulationError("cannot find the core in shelf_ladder")
+        texts["shelf_ladder"] = text
+        texts["wave_core_probed"] = core
 
     # output breaks
     for name, loop in OUTPUT_LOOPS.items():
+        if extracted(run):
+            break
         pattern = re.compile(rf"^({loop.instance}\s+\S+\s+\S+\s+){loop.port}(\s)", re.M)
         text, count = pattern.subn(rf"\g<1>{loop.port}_drv\g<2>", texts[loop.cell])
         if count != 1:
@@ -111,17 +181,20 @@ def names():
     return list(OUTPUT_LOOPS) + ["buffer"] + list(GATE_LOOPS)
 
 
-def _vectors(name):
+def _vectors(name, flat=False):
     if name == "buffer":
         return ["v(vout)", "v(xdut.buffer_fb)", "i(v.xdut.vinj_buffer)"]
     if name in OUTPUT_LOOPS:
         loop = OUTPUT_LOOPS[name]
+        if flat:
+            net = loop.load.split(".")[-1]
+            return [f"v(xdut.xcore.{net}_drv)", f"v({loop.load})", f"i(v.xdut.xcore.vinj_{name})"]
         return [f"v({loop.path}.{loop.port}_drv)", f"v({loop.load})", f"i(v.{loop.path}.vinj_{name})"]
     loop = GATE_LOOPS[name]
     return [f"v({loop.path}.{loop.gate})", f"v({loop.path}.{loop.gate}_fb)"]
 
 
-def deck(include):
+def deck(include, flat=False):
     """The stability deck: the ac bench with the probed cells, each loop's injections in turn."""
     text = (spice.BENCHES / "ac.sp").read_text()
     text = text.replace(".include design.spice", f".include {include}")
@@ -130,7 +203,7 @@ def deck(include):
     text = text.replace("vsignal sig 0 dc {vcm} ac 1", "vsignal sig 0 dc {vcm}")
     control = [".control", "set num_threads=1"]
     for name in names():
-        vectors = " ".join(_vectors(name))
+        vectors = " ".join(_vectors(name, flat))
         kinds = ("av",) if name in GATE_LOOPS else ("av", "ai")
         # A gate loop is swept to 1 GHz only: above it the gate's capacitance
         # carries the injection past the gate, and the voltage-only break
@@ -147,7 +220,7 @@ def loop_gain(run, name):
     """The loop gain of one loop from the raw files of the stability deck."""
     voltage = run.raw(f"stab_av_{name}.raw", "ac")
     frequency = np.real(voltage["frequency"])
-    vectors = _vectors(name)
+    vectors = _vectors(name, extracted(run))
     if name in GATE_LOOPS:
         # the gate returns v(gate) for the injected v(gate_fb) - v(gate)
         return frequency, -voltage[vectors[0]] / voltage[vectors[1]]
@@ -162,8 +235,8 @@ def loop_gain(run, name):
 
 def margins(run, code):
     """Every unity crossing of every loop at one code: {name: [(margin, frequency), ...]}."""
-    include = write_cells(run.folder)
+    include = write_cells(run)
     path = run.folder / f"stability_code{code}.sp"
-    path.write_text(deck(include))
+    path.write_text(deck(include, extracted(run)))
     run.run(path, spice.code_params(code), name=f"stability_code{code}")
     return {name: measure.phase_margins(*loop_gain(run, name)) for name in names()}

@@ -17,6 +17,22 @@ BENCHES = ROOT / "benches"
 # Cells above the leaf blocks that signoff lists; the decks include them.
 HIGHER_CELLS = ["wave_c1", "wave_l2", "wave_c3", "wave_core", "shelf_ladder"]
 
+# Cells that the drawn core replaces: signoff hands its extracted netlist
+# in place of these schematics.
+CORE_CELLS = ["wave_c1", "wave_l2", "wave_c3", "wave_core"]
+
+
+def defined_cells(text):
+    """Names of the subcircuits that a netlist defines."""
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def higher_cells(netlist_text):
+    """The higher cells a deck must include beside the given netlist."""
+    if "wave_core" in defined_cells(netlist_text):
+        return [cell for cell in HIGHER_CELLS if cell not in CORE_CELLS]
+    return list(HIGHER_CELLS)
+
 ERROR_PATTERNS = [
     re.compile(pattern, re.IGNORECASE)
     for pattern in (
@@ -79,8 +95,10 @@ class RunFolder:
         target = self.folder / "header.spice"
         if not target.exists() or not target.samefile(header):
             shutil.copyfile(header, target)
-        lines = [f".include {Path(netlist).resolve()}"]
-        for cell in HIGHER_CELLS:
+        self.netlist = Path(netlist).resolve()
+        self.higher = higher_cells(self.netlist.read_text())
+        lines = [f".include {self.netlist}"]
+        for cell in self.higher:
             lines.append(f".include {CELLS / (cell + '.spice')}")
         (self.folder / "design.spice").write_text("\n".join(lines) + "\n")
         self.runs = 0

@@ -1,11 +1,14 @@
 """Tests of the bench plumbing that needs no simulation."""
 
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from shelf_ladder import bench, loops, measure, rawfile, spice
+
+CASES = Path(__file__).parent / "cases"
 
 
 def test_code_pins():
@@ -29,7 +32,7 @@ def test_probed_cells_break_every_loop(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
     run = spice.RunFolder(tmp_path / "run", header, netlist)
-    loops.write_cells(run.folder)
+    loops.write_cells(run)
     for name, loop in loops.OUTPUT_LOOPS.items():
         text = (run.folder / f"probed_{loop.cell}.spice").read_text()
         line = next(line for line in text.splitlines() if line.startswith(loop.instance + " "))
@@ -44,6 +47,48 @@ def test_probed_cells_break_every_loop(tmp_path):
     deck = loops.deck(run.folder / "cells_probed.spice")
     assert deck.count("ac dec 20 1e4 3e9") == 2 * 8
     assert deck.count("ac dec 20 1e4 1e9") == 1
+
+
+def extracted_run(tmp_path, netlist_text):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    return spice.RunFolder(tmp_path / "run", header, netlist)
+
+
+def test_extracted_core_breaks_every_output(tmp_path):
+    print("probes at the seven OTRA outputs of an extracted core")
+    run = extracted_run(tmp_path, (CASES / "extracted_core.spice").read_text())
+    assert "wave_core" not in run.higher and "shelf_ladder" in run.higher
+    loops.write_cells(run)
+    core = (run.folder / "probed_wave_core_probed.spice").read_text()
+    lines = core.splitlines()
+    assert lines[0].startswith(".subckt wave_core_probed vin y3")
+    assert "X0 y1_drv xc1_xotra_y_gain vdd vdd" in core
+    assert "X1 xc1_py ga y1 vcm" in core
+    assert "X4 x2_drv xl2_xotra_x_pull" in core
+    assert "X10 xc3_xotra_y_miller_r y3_drv vss" in core
+    assert "C0 y1 vss 12.5f" in core
+    assert "C1 y1_drv xc1_xotra_y_gain 0.8f" in core
+    assert "C2 y3_drv xc3_xotra_y_miller_r 0.3f" in core
+    for name, loop in loops.OUTPUT_LOOPS.items():
+        net = loop.load.split(".")[-1]
+        assert f"vinj_{name} {net} {net}_drv dc 0" in core
+    top = (run.folder / "probed_shelf_ladder.spice").read_text()
+    assert "wave_core_probed" in top
+    assert "xbuffer y3 buffer_fb vout" in top
+    deck = loops.deck(run.folder / "cells_probed.spice", flat=True)
+    assert "v(xdut.xcore.b13_drv)" in deck and "i(v.xdut.xcore.vinj_c3_b1)" in deck
+
+
+def test_extracted_core_without_a_driver_fails(tmp_path):
+    print("an extracted core whose c1_y output has no device of its OTRA")
+    text = (CASES / "extracted_core.spice").read_text()
+    text = "\n".join(line for line in text.splitlines() if not line.startswith(("X0 ", "C1 ")))
+    run = extracted_run(tmp_path, text)
+    with pytest.raises(spice.SimulationError, match="c1_y"):
+        loops.write_cells(run)
 
 
 def test_unsettled_power_up_fails():
