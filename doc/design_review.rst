@@ -266,11 +266,10 @@ run listed in the page Measurements.
    * - FC-11
      - The planted fault aimed at the slowest bench.
      - CI time
-     - The swapped-gate fault now fails the ac bench's corner row. Planted
-       faults stay at the specification's count: this circuit fault, one
-       that moves a figure of the model (with the model) and one in the
-       layout (with the layout). The other planned faults are dropped, a
-       line each below.
+     - The circuit fault fails the ac bench's corner row. Planted faults
+       stay at the specification's count: this circuit fault, one that
+       moves a figure of the model (with the model) and one in the layout.
+       The other planned faults are dropped, a line each below.
      - The fault's row.
    * - FC-12
      - CI could not install its tools and the documents were stale.
@@ -331,10 +330,25 @@ Findings of the review of the revised plan
 Planned faults dropped
 ----------------------
 
-The specification plants two faults in circuits and one in the layout. The
-swapped gates of the l2 pair are the first circuit fault; the second moves a
-figure of the model and comes with it. These planned faults are not
-planted:
+The specification plants two faults in circuits and one in the layout.
+
+* The first circuit fault wires the tuning code to tune_gen in reverse bit
+  order at the top level (tests/faults/top_code_bits_reversed.patch). The
+  trim search then settles on a code away from 4 MHz, and the corner row of
+  the ac bench fails (4.24 MHz at tt in a development run). It replaces
+  the swapped gates of one l2 pair: since the core is simulated from its
+  extracted layout, a patch to a wave section's schematic no longer reaches
+  any simulation. Swapping the two gate lines at the top level was tried
+  first, but the filter then has no -3 dB corner to measure, and a bench
+  that cannot measure is no catch.
+* The second circuit fault moves a figure of the model and comes with it.
+* The layout fault wires the b device of the pair that feeds a2 into the
+  l2 b2 summer to the summer's p input
+  (tests/faults/l2_pair_device_on_wrong_input.patch). It fails the
+  core_corner row of signoff/wave_core.toml, 1.32 MHz at fast_hot against
+  at least 2.8 MHz.
+
+These planned faults are not planted:
 
 * Pair bodies tied to vss (thd at slow_cold): the thd row is not met, so
   the fault could not be told from the design.

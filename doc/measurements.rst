@@ -1,9 +1,12 @@
 Measurements
 ============
 
-Every figure on this page comes from the schematic: every block as
-transistors with junction areas and estimated wire loads, and no layout.
-Three runs made them.
+Every figure on this page comes from the schematic of the revision before
+the core was drawn: every block as transistors with junction areas and
+estimated wire loads, the summers' Miller capacitor at 20 um and the pairs
+without their dummy fingers. The page Layout gives the rows of the present
+revision on its schematic and on its extracted core. Three runs made the
+figures below.
 
 * The sign-off run, ``signoff run signoff/shelf_ladder.toml``, gives the
   rows of the specification at tt, slow_cold and fast_hot and the mismatch

@@ -53,13 +53,20 @@ proc extent {layer x1 y1 x2 y2} {
 
 set cells [dict create]
 
+# Open a new cell for a generator; false when it is drawn already
+proc start_cell {name} {
+    global cells
+    if {[dict exists $cells $name]} {return 0}
+    load $name
+    box 0 0 0 0
+    return 1
+}
+
 proc mos_cell {type w l nf} {
     global cells
     set w [expr {round($w * 200) / 200.0}]
     set name [string map {. p} "[string range $type 14 end]_w${w}_l${l}_f${nf}"]
-    if {[dict exists $cells $name]} {return $name}
-    load $name
-    box 0 0 0 0
+    if {![start_cell $name]} {return $name}
     set params [dict create w $w l $l nf $nf m 1 guard 1 topc 1 botc 0 min_allc 0 \
         full_metal 1 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 \
         glc 1 grc 1 gtc 1 gbc 1 tbcov 100 rlcov 100 poverlap 0 doverlap 1 \
@@ -97,9 +104,7 @@ proc mos_cell {type w l nf} {
 proc res_cell {w l} {
     global cells
     set name [string map {. p} "res_high_po_w${w}_l${l}"]
-    if {[dict exists $cells $name]} {return $name}
-    load $name
-    box 0 0 0 0
+    if {![start_cell $name]} {return $name}
     set wn [string map {. p} [format %.2f $w]]
     sky130::sky130_fd_pr__res_high_po_${wn}_draw [dict merge \
         [sky130::sky130_fd_pr__res_high_po_${wn}_defaults] [list w $w l $l nx 1 guard 0]]
@@ -114,9 +119,7 @@ proc res_cell {w l} {
 proc cap_cell {w l} {
     global cells
     set name [string map {. p} "cap_mim_w${w}_l${l}"]
-    if {[dict exists $cells $name]} {return $name}
-    load $name
-    box 0 0 0 0
+    if {![start_cell $name]} {return $name}
     sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
         [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
     set bottom_plate [extent m3 -100 -100 100 100]

@@ -83,6 +83,9 @@ def block_of(name):
     for block in ("xbias", "xtune", "xbuffer"):
         if f".{block}." in name:
             return block[1:]
+    # The extracted core's devices are renumbered, so they count as one block
+    if ".xcore." in name:
+        return "wave_core"
     return "bench"
 
 

@@ -29,6 +29,14 @@ def test_sums_squares_by_block():
     assert "otra c1 y" in text and "xsense" in text
 
 
+def test_extracted_core_devices_form_one_block():
+    print("renumbered devices of the extracted core, beside a schematic OTRA and the buffer")
+    assert noise.block_of("m.xdut.xcore.x1042.msky130_fd_pr__nfet_01v8_lvt") == "wave_core"
+    assert noise.block_of("m.xdut.xcore.xc1.xotra_y.xcg_p.msky130_fd_pr__nfet_01v8_lvt") == "otra c1 y"
+    assert noise.block_of("r.xdut.xbuffer.xzero.rbody") == "buffer"
+    assert noise.block_of("r.xsignal") == "bench"
+
+
 def test_parts_that_do_not_add_up_fail():
     print("a listing whose devices add to twice its total")
     with pytest.raises(MeasurementError):

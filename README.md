@@ -2,7 +2,7 @@
 
 shelf-ladder is the receive anti-alias filter of an Ethernet PHY's analog front end on SKY130: a third-order Butterworth low-pass filter with a 4 MHz corner, tuned by a 5-bit code. It is a wave active filter. Each element of a doubly terminated LC ladder (shunt C1, series L2, shunt C3) is replaced by its wave equivalent built from operational transresistance amplifiers (OTRAs), and every resistor is a pair of nfet_01v8_lvt devices in triode whose gate-voltage difference sets its conductance. The two devices of a pair share their signal terminal and end on the two inputs of an OTRA, so their even-order currents cancel in the OTRA's current difference.
 
-This revision replaces the first cut's fixed gate line with one that tracks the pairs' threshold, and its class-A OTRA inputs with wide common-gate inputs, class-AB clamps and a class-AB output stage. The filter tunes to 4 MHz and its loops keep their margins at every corner, and it meets its supply current and passband gain. Noise, distortion, supply rejection, the stopband at slow_cold and the mismatch rows are still open (see Results and signoff/pending).
+This revision draws the core: the three wave sections, with their seven OTRAs, 26 MOS-C pairs and capacitors in common-centroid form, come from one Magic script, and every row is simulated with the core extracted from that layout. The filter tunes to 4 MHz, its loops keep their margins at every corner, and it meets its supply current and passband gain. Noise, distortion, supply rejection, the stopband and the mismatch rows are still open (see Results and signoff/pending).
 
 ## Block diagram
 
@@ -43,35 +43,35 @@ This revision replaces the first cut's fixed gate line with one that tracks the 
 
 ## Results
 
-Figures come from the schematic (every block as transistors, no layout yet) in the sign-off run of this revision, `signoff run signoff/shelf_ladder.toml`, at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and cap low). The function, ac, drift, thd, psrr, noise and stability benches search the tuning code at their own corner before they measure; idd, offset and startup run at code 18. Gains are taken from the vin pin to vout.
+Every row below is the sign-off run of this revision, `signoff run signoff/shelf_ladder.toml`, with the core (the three wave sections, drawn by layout/wave_core.tcl) simulated from its extracted layout, capacitance only, and bias, tune_gen and out_buffer from their schematics. signoff's own table calls these rows "on the schematic"; its run folders hold the core as "wave_core, extracted by Magic". The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and cap low). The function, ac, drift, thd, psrr, noise and stability benches search the tuning code at their own corner before they measure; idd, offset and startup run at code 18. Gains are taken from the vin pin to vout. The page Layout sets every row beside the schematic of the same revision.
 
 | Row | Limit | tt | slow_cold | fast_hot | Mismatch at tt | Status |
 |---|---|---|---|---|---|---|
-| Main function: least margin of the 1 MHz and 12 MHz tones | >= 0 dB | -0.13 | -0.32 | 0.19 |  | missed; at tt alone missed |
-| -3 dB corner at the chosen code | 3.8 to 4.2 MHz | 3.98 | 4.03 | 4.03 |  | met |
-| -3 dB corner at code 18 (report) | none | 3.98 | 3.19 | 4.59 |  | reported |
-| corner change 27 C to -40 C (report) | none | 1.86 | -0.83 | 3.34 |  | reported |
-| corner change 27 C to 85 C (report) | none | -4.62 | -3.38 | -8.32 |  | reported |
-| passband gain at 100 kHz | -0.5 to 0.5 dB | 0.27 | 0.02 | 0.08 | -0.75 to 0.85 (10 samples) | met; mismatch missed |
-| attenuation at 12 MHz | >= 24 dB | 25.0 | 23.3 | 24.7 |  | missed |
-| THD, 150 mV peak at 1 MHz | <= -40 dBc | -35.7 | -24.0 | -33.8 | -35.3 to -25.7 (10 samples) | missed; mismatch missed |
-| rejection of 20 mV supply ripple at 1 MHz | >= 30 dB | 12.6 | 12.5 | 12.8 |  | missed |
-| output noise, 10 kHz to 8 MHz | <= 300 uVrms | 365 | 269 | 453 |  | missed |
-| supply current, idle | <= 2 mA | 1.82 | tt only | tt only |  | met |
-| least OTRA loop phase margin | >= 50 deg | 65.7 | 77.0 | 55.5 |  | met |
-| output buffer phase margin | >= 60 deg | 73.7 | 80.2 | 67.4 |  | met |
+| Main function: least margin of the 1 MHz and 12 MHz tones | >= 0 dB | -0.84 | 0.10 | -0.15 |  | missed; at tt alone missed |
+| -3 dB corner at the chosen code | 3.8 to 4.2 MHz | 4.00 | 3.99 | 3.96 |  | met |
+| -3 dB corner at code 18 (report) | none | 3.63 | 2.90 | 4.22 |  | reported |
+| corner change 27 C to -40 C (report) | none | 0.63 | -1.28 | 1.53 |  | reported |
+| corner change 27 C to 85 C (report) | none | -4.47 | -2.87 | -7.90 |  | reported |
+| passband gain at 100 kHz | -0.5 to 0.5 dB | 0.24 | 0.02 | 0.06 | -0.70 to 0.88 (10 samples) | met; mismatch missed |
+| attenuation at 12 MHz | >= 24 dB | 23.8 | 22.6 | 24.3 |  | missed |
+| THD, 150 mV peak at 1 MHz | <= -40 dBc | -32.2 | -22.6 | -33.0 | -39.0 to -28.8 (10 samples) | missed; mismatch missed |
+| rejection of 20 mV supply ripple at 1 MHz | >= 30 dB | 12.5 | 12.3 | 12.4 |  | missed |
+| output noise, 10 kHz to 8 MHz | <= 300 uVrms | 336 | 250 | 425 |  | missed |
+| supply current, idle | <= 2 mA | 1.81 | tt only | tt only |  | met |
+| least OTRA loop phase margin | >= 50 deg | 63.4 | 75.1 | 52.6 |  | met |
+| output buffer phase margin | >= 60 deg | 73.8 | 80.1 | 67.7 |  | met |
 | start-up, worst of 1 us and 1 ms ramps | <= 20 us | 1.77 | 2.42 | 0.96 |  | met |
-| THD at tt (stretch) | <= -50 dBc | -35.7 | | | | missed |
-| untrimmed output offset, sigma (stretch) | <= 3 mV | | | | 20.0 over 30 samples | missed |
+| THD at tt (stretch) | <= -50 dBc | -32.2 | | | | missed |
+| untrimmed output offset, sigma (stretch) | <= 3 mV | | | | not measured (one sample timed out); 19.8 over 30 samples on the schematic | not measured |
 | model corner against the transistors | <= 3 % | | | | | model not built |
 
-Startup is the worst of the 1 us and 1 ms ramps at each corner. The mismatch rows run 10 fixed-seed samples, the offset row 30.
+The core's own configuration, `signoff run signoff/wave_core.toml`, ends in SIGNOFF PASS: no DRC violation in Magic's full rules or the kit's KLayout deck, an LVS match of 530 devices and 14 ports, and the core alone at 3.67, 5.09 and 2.89 MHz (extracted) within its 2.8 to 5.9 MHz window. The planted layout fault fails that window. The drawn core and its wiring are described in doc/layout.rst.
 
-The open rows come from the OTRA. Its common-gate inputs and the mirror that forms its current difference carry 41 uA, which sets most of the noise, and its output stage passes supply ripple and loses gain over the 330 uA peaks that the pairs ask for. The pages Measurements and Design review under doc/ give the block figures behind this, and doc/failures/ keeps one note for each design attempt that fell short.
+The open rows come from the OTRA. Its common-gate inputs and the mirror that forms its current difference carry 41 uA, which sets most of the noise, and its output stage passes supply ripple and loses gain over the 330 uA peaks that the pairs ask for. The drawn core adds about 350 fF of wiring to each OTRA output, which cost the summers 6 to 7 degrees and a 21 um Miller capacitor, and with it some stopband. The pages Layout, Measurements and Design review under doc/ give the figures behind this, and doc/failures/ keeps one note for each design attempt that fell short.
 
 ## Set-up and use
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with pip, GNU make, and the sign-off command `signoff`, which judges the design; only a last line of SIGNOFF PASS means signed off. This revision ends in SIGNOFF OPEN: every row that fails stands in signoff/pending with its cause. The two commands below install the Python packages (numpy, scipy, control, pytest, matplotlib) first.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Magic, netgen and KLayout, Python 3 with pip, GNU make, and the sign-off command `signoff`, which judges the design; only a last line of SIGNOFF PASS means signed off. This revision ends in SIGNOFF OPEN: every row that fails stands in signoff/pending with its cause. The two commands below install the Python packages (numpy, scipy, control, pytest, matplotlib, klayout) first.
 
 Run the filter at the typical corner and print its figures:
 
@@ -81,7 +81,7 @@ Run the tests:
 
     make test
 
-Other targets: `make signoff` runs every configuration in signoff/ whole, `make blocks` runs the block benches at tt, slow_cold and fast_hot, and `make crossings` runs the trim search and each block's shortest bench at the crossings of the specification's ranges. CI runs `.ci/run`, which installs what it uses, runs `make test`, signs off every configuration and prints signoff/pending.
+`make test` first draws the core (`make layout`, Magic in batch, into build/layout/wave_core.gds). Other targets: `make plots` redraws the layout picture in doc/, `make signoff` runs every configuration in signoff/ whole, `make blocks` runs the block benches at tt, slow_cold and fast_hot, and `make crossings` runs the trim search and each block's shortest bench at the crossings of the specification's ranges. CI runs `.ci/run`, which installs what it uses, runs `make test`, signs off every configuration and prints signoff/pending.
 
 ## Layout of the repository
 
@@ -90,6 +90,7 @@ Other targets: `make signoff` runs every configuration in signoff/ whole, `make 
 | cells/ | one block a file, hand-written SPICE, and the tuning generator with its output |
 | benches/ | the sign-off benches as plain ngspice decks; benches/blocks/ holds the block benches |
 | shelf_ladder/ | raw-file reader, measurements, trim search, the sign-off command benches and the block runner |
+| layout/ | wave_core.tcl, the Magic script that draws the core, and the script that pictures it |
 | signoff/ | the configurations of the filter and of the core alone, the locked limits and the pending list |
-| tests/ | pytest tests, their inputs in tests/cases/ and the planted fault in tests/faults/ |
-| doc/ | design review, measurements and one note per design failure under doc/failures/ |
+| tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | layout, design review, measurements and one note per design failure under doc/failures/ |
