@@ -195,9 +195,12 @@ project as it is, the schematic column from a copy of it with the core's
 layout key taken out, so that signoff simulates cells/wave_core.spice and
 the cells under it. bias, tune_gen and out_buffer are schematics in both.
 Each bench searches its own code, so a row moves with the code it chose as
-well as with the wiring. The offset row of the extracted run has no value:
-one of its 30 samples did not finish within the bench's 10 minutes while a
-second sign-off run shared the machine, and the bench now has 30 minutes.
+well as with the wiring. The offset row of the extracted run has no value.
+In a first run, sample 19 of its 30 did not finish within the bench's 10
+minutes, while a second sign-off run shared the machine. In the CI run, with
+30 minutes, it finished, but its output still moved from -17.58 to
+-17.82 mV between the windows at 30 and 38 us, so the bench refused to
+read it. Every other row of the CI run equals the extracted column.
 
 .. list-table::
    :header-rows: 1

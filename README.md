@@ -62,8 +62,10 @@ Every row below is the sign-off run of this revision, `signoff run signoff/shelf
 | output buffer phase margin | >= 60 deg | 73.8 | 80.1 | 67.7 |  | met |
 | start-up, worst of 1 us and 1 ms ramps | <= 20 us | 1.77 | 2.42 | 0.96 |  | met |
 | THD at tt (stretch) | <= -50 dBc | -32.2 | | | | missed |
-| untrimmed output offset, sigma (stretch) | <= 3 mV | | | | not measured (one sample timed out); 19.8 over 30 samples on the schematic | not measured |
+| untrimmed output offset, sigma (stretch) | <= 3 mV | | | | not measured: sample 19 did not settle; 19.8 over 30 samples on the schematic | not measured |
 | model corner against the transistors | <= 3 % | | | | | model not built |
+
+The offset row has no figure on the extracted core. Its sample 19 still moved from -17.58 to -17.82 mV between the windows at 30 and 38 us after power-up, so the bench refused to read it. The other 29 samples settled.
 
 The core's own configuration, `signoff run signoff/wave_core.toml`, ends in SIGNOFF PASS: no DRC violation in Magic's full rules or the kit's KLayout deck, an LVS match of 530 devices and 14 ports, and the core alone at 3.67, 5.09 and 2.89 MHz (extracted) within its 2.8 to 5.9 MHz window. The planted layout fault fails that window. The drawn core and its wiring are described in doc/layout.rst.
 
@@ -81,7 +83,7 @@ Run the tests:
 
     make test
 
-`make test` first draws the core (`make layout`, Magic in batch, into build/layout/wave_core.gds). Other targets: `make plots` redraws the layout picture in doc/, `make signoff` runs every configuration in signoff/ whole, `make blocks` runs the block benches at tt, slow_cold and fast_hot, and `make crossings` runs the trim search and each block's shortest bench at the crossings of the specification's ranges. CI runs `.ci/run`, which installs what it uses, runs `make test`, signs off every configuration and prints signoff/pending.
+`make test` first draws the core (`make layout`, Magic in batch, into build/layout/wave_core.gds). Other targets: `make plots` redraws the layout picture in doc/, `make signoff` runs every configuration in signoff/ whole, `make blocks` runs the block benches at tt, slow_cold and fast_hot, and `make crossings` runs the trim search and each block's shortest bench at the crossings of the specification's ranges. CI runs `.ci/run`, which installs what it uses, runs `make test`, signs off every configuration and prints signoff/pending. On a clean clone of this revision it took 28 minutes here, most of it the filter's sign-off with the extracted core.
 
 ## Layout of the repository
 
