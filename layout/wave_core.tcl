@@ -162,7 +162,18 @@ proc hang {top bottom} {
         error "row $row is too low for an item [expr {$top - $bottom}] um tall"
     }
     if {$y + $bottom < $row_floor} {set row_floor [expr {$y + $bottom}]}
+    raise_top $row_ceiling
     return $y
+}
+
+# Place a generated cell at the row's cursor, hung from the ceiling
+proc put {name} {
+    global cells row_x
+    set g [dict get $cells $name]
+    set x [expr {$row_x - [dict get $g left]}]
+    set y [hang [dict get $g top] [dict get $g bottom]]
+    place $name $x $y
+    return [list $x $y]
 }
 
 proc exit_to {x y kind net} {
@@ -188,12 +199,10 @@ proc gap {dx} {
 # One MOS device: drains each straight up, sources joined by a metal1
 # bar under the diffusion, gates by a bar over their contacts
 proc mos {type w l nf drain gate source body} {
-    global cells row_x row_y
+    global cells
     set name [mos_cell $type [expr {$w / $nf}] $l $nf]
     set g [dict get $cells $name]
-    set x [expr {$row_x - [dict get $g left]}]
-    set y [hang [dict get $g top] [dict get $g bottom]]
-    place $name $x $y
+    lassign [put $name] x y
     set mid [expr {$y + ([dict get $g diff_bottom] + [dict get $g diff_top]) / 2.0}]
     set stripes [dict get $g stripes]
     set gates [dict get $g gates]
@@ -224,32 +233,28 @@ proc mos {type w l nf drain gate source body} {
         [expr {$gate_x + 0.18}] [expr {$gate_y + 0.18}]
     exit_to $gate_x [expr {$gate_y + 0.05}] m1 $gate
     exit_to [expr {$x + [dict get $g ring_x]}] [expr {$y + [dict get $g ring_y]}] li $body
-    raise_top [expr {$y + [dict get $g top]}]
     advance [dict get $g left] [dict get $g right]
 }
 
 # Fingers with their own nets, for the MOS-C pairs and their dummies
 proc fingers {type w l stripe_nets gate_nets body} {
-    global cells row_x row_y
+    global cells
     set nf [llength $gate_nets]
     set name [mos_cell $type $w $l $nf]
     set g [dict get $cells $name]
-    set x [expr {$row_x - [dict get $g left]}]
-    set y [hang [dict get $g top] [dict get $g bottom]]
-    place $name $x $y
+    lassign [put $name] x y
     set mid [expr {$y + ([dict get $g diff_bottom] + [dict get $g diff_top]) / 2.0}]
     foreach s [dict get $g stripes] net $stripe_nets {exit_to [expr {$x + $s}] $mid m1 $net}
     set gate_y [expr {$y + [dict get $g gate_y]}]
     foreach s [dict get $g gates] net $gate_nets {exit_to [expr {$x + $s}] $gate_y m1 $net}
     exit_to [expr {$x + [dict get $g ring_x]}] [expr {$y + [dict get $g ring_y]}] li $body
-    raise_top [expr {$y + [dict get $g top]}]
     advance [dict get $g left] [dict get $g right]
 }
 
 # A poly resistor in series segments, joined at alternate ends on metal1;
 # an even count leaves both ends at the bottom
 proc resistor {w l segments a b} {
-    global cells row_x row_y
+    global cells row_x
     set name [res_cell $w [expr {double($l) / $segments}]]
     set g [dict get $cells $name]
     set pitch [expr {$w + 1.6}]
@@ -281,26 +286,22 @@ proc resistor {w l segments a b} {
         exit_to $stub [expr {$y + $pad}] m1 $b
         set right [expr {$stub + 0.5}]
     }
-    raise_top [expr {$y + [dict get $g top]}]
     set row_x $right
     advance 0 0
 }
 
 # A MIM capacitor, top plate first
 proc capacitor {w l top bottom} {
-    global cells row_x row_y
+    global cells
     set name [cap_cell $w $l]
     set g [dict get $cells $name]
-    set x [expr {$row_x - [dict get $g left]}]
-    set y [hang [dict get $g top] [dict get $g bottom]]
-    place $name $x $y
+    lassign [put $name] x y
     set plate [dict get $g plate]
     set strip [dict get $g strip]
     exit_to [expr {$x + ([lindex $plate 0] + [lindex $plate 2]) / 2.0}] \
         [expr {$y + [lindex $plate 3] - 0.3}] m4 $top
     exit_to [expr {$x + ([lindex $strip 0] + [lindex $strip 2]) / 2.0}] \
         [expr {$y + [lindex $strip 3] - 0.3}] m4 $bottom
-    raise_top [expr {$y + [dict get $g top]}]
     advance [dict get $g left] [dict get $g right]
 }
 
@@ -453,7 +454,7 @@ proc pairs {list} {
 # inside a ring of dummy units, whose plates are shorted and tied to vss
 
 proc cap_array {side a_top a_bottom b_top b_bottom} {
-    global cells row_x row_y
+    global cells row_x
     set name [cap_cell $side $side]
     set g [dict get $cells $name]
     set width [expr {[dict get $g right] - [dict get $g left]}]
@@ -511,7 +512,6 @@ proc cap_array {side a_top a_bottom b_top b_bottom} {
     }
     set corner_x [expr {$x0 + ([lindex $plate 0] + [lindex $plate 2]) / 2.0}]
     exit_to $corner_x [expr {$y0 + 3 * $ypitch + [lindex $plate 3] - 0.3}] m4 vss
-    raise_top [expr {$y0 + 3 * $ypitch + [dict get $g top]}]
     set row_x [expr {$x0 + 5 * $xpitch + [dict get $g right]}]
     advance 0 0
 }

@@ -23,6 +23,11 @@ class OutputLoop:
     path: str          # hierarchical prefix of the cell's nodes
     load: str          # the output net, as the probes see it
 
+    @property
+    def net(self):
+        """The output net's name in the core."""
+        return self.load.split(".")[-1]
+
     def probes(self, name):
         return (f"vinj_{name} {self.port} {self.port}_drv dc 0 ac {{av_{name}}}\n"
                 f"iinj_{name} 0 {self.port}_drv dc 0 ac {{ai_{name}}}\n")
@@ -83,7 +88,7 @@ def probed_core(text):
     lines[0] = re.sub(r"\.subckt\s+wave_core\b", ".subckt wave_core_probed", lines[0], flags=re.I)
     probes = []
     for name, loop in OUTPUT_LOOPS.items():
-        net = loop.load.split(".")[-1]
+        net = loop.net
         inside = loop.path.split(".")[-1] + "_" + loop.instance + "_"
         drivers = 0
         for index, line in enumerate(lines[1:-1], start=1):
@@ -117,24 +122,23 @@ def write_cells(run):
     folder = run.folder
     texts = {cell: (spice.CELLS / f"{cell}.spice").read_text() for cell in run.higher}
 
+    # output breaks, in the extracted core or in the sections' schematics
     if extracted(run):
-        core = probed_core(run.netlist.read_text())
         pattern = re.compile(r"^(xcore\s.*\s)wave_core(\s*)$", re.M)
         text, count = pattern.subn(r"\g<1>wave_core_probed\g<2>", texts["shelf_ladder"])
         if count != 1:
             raise spice.SimulationError("cannot find the core in shelf_ladder")
         texts["shelf_ladder"] = text
-        texts["wave_core_probed"] = core
+        texts["wave_core_probed"] = probed_core(run.netlist.read_text())
+    else:
+        for name, loop in OUTPUT_LOOPS.items():
+            pattern = re.compile(rf"^({loop.instance}\s+\S+\s+\S+\s+){loop.port}(\s)", re.M)
+            text, count = pattern.subn(rf"\g<1>{loop.port}_drv\g<2>", texts[loop.cell])
+            if count != 1:
+                raise spice.SimulationError(f"cannot find the output of {loop.instance} in {loop.cell}")
+            texts[loop.cell] = text.replace(f".ends {loop.cell}", loop.probes(name) + f".ends {loop.cell}")
 
-    # output breaks
-    for name, loop in OUTPUT_LOOPS.items():
-        if extracted(run):
-            break
-        pattern = re.compile(rf"^({loop.instance}\s+\S+\s+\S+\s+){loop.port}(\s)", re.M)
-        text, count = pattern.subn(rf"\g<1>{loop.port}_drv\g<2>", texts[loop.cell])
-        if count != 1:
-            raise spice.SimulationError(f"cannot find the output of {loop.instance} in {loop.cell}")
-        texts[loop.cell] = text.replace(f".ends {loop.cell}", loop.probes(name) + f".ends {loop.cell}")
+    # buffer break
     pattern = re.compile(r"^(xbuffer\s+\S+\s+)vout(\s+vout\s)", re.M)
     text, count = pattern.subn(r"\g<1>buffer_fb\g<2>", texts["shelf_ladder"])
     if count != 1:
@@ -187,8 +191,7 @@ def _vectors(name, flat=False):
     if name in OUTPUT_LOOPS:
         loop = OUTPUT_LOOPS[name]
         if flat:
-            net = loop.load.split(".")[-1]
-            return [f"v(xdut.xcore.{net}_drv)", f"v({loop.load})", f"i(v.xdut.xcore.vinj_{name})"]
+            return [f"v(xdut.xcore.{loop.net}_drv)", f"v({loop.load})", f"i(v.xdut.xcore.vinj_{name})"]
         return [f"v({loop.path}.{loop.port}_drv)", f"v({loop.load})", f"i(v.{loop.path}.vinj_{name})"]
     loop = GATE_LOOPS[name]
     return [f"v({loop.path}.{loop.gate})", f"v({loop.path}.{loop.gate}_fb)"]
