@@ -7,7 +7,7 @@ CORNERS := tt slow_cold fast_hot
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps build layout plots test tt signoff crossings blocks clean
+.PHONY: all deps build layout plots datasheet test tt signoff crossings blocks clean
 
 all: build
 
@@ -28,6 +28,13 @@ build/layout/wave_core.gds: layout/wave_core.tcl
 # Picture of the drawn core for the documents
 plots: layout
 	$(PYTHON) layout/plot_layout.py build/layout/wave_core.gds doc/wave_core_layout.png
+
+# The datasheet's generated tables and curves, from the last whole sign-off
+# run of the filter (make signoff first); RUN_LABEL names that run in them
+RUN_LABEL ?= the sign-off run of this revision
+datasheet: build
+	@test -s build/signoff/shelf_ladder/spec/values.csv || { echo "no sign-off run of the filter in build/signoff/shelf_ladder"; exit 1; }
+	$(PYTHON) -m shelf_ladder.datasheet --run build/signoff/shelf_ladder --label "$(RUN_LABEL)"
 
 # Regenerate the tuning netlist and check it against the committed one
 build: deps layout

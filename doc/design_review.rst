@@ -58,7 +58,9 @@ Findings of the first review
      - Both input drains sit at one cascode bias and both mirror halves at
        equal Vds. Systematic match is 0.45 % at 100 kHz and
        -7.3 degrees at 12 MHz, against 0.1 % and 1 degree.
-     - Block ``otra`` prints the match at 100 kHz and 12 MHz; gain_mismatch.
+     - Block ``otra`` prints the match at 100 kHz and 12 MHz; gain_mismatch;
+       the model bench fits M(s) at every corner, and the planted mirror
+       fault fails the model's gain row.
    * - DR-6
      - Unbalanced inputs turn the common even-order current into an output
        error; input resistance budget 500 ohm.
@@ -109,7 +111,8 @@ Findings of the first review
      - The whole IP on a 1 ms ramp would take 25 minutes a run.
      - CI time
      - The 1 ms ramp runs on the bias block alone; the whole IP powers up on
-       a 1 us ramp in the function, idd and offset benches.
+       a 1 us ramp in the function and idd benches. The offset bench reads
+       the operating point at code 18, so its 30 samples take seconds each.
      - startup row at both ramps.
 
 Cases of the second review
@@ -142,10 +145,11 @@ Cases of the second review
        sourcing helper conducted at rest oscillated near 155 MHz, until the
        helper took its drive from the current that the pull device gives
        up. The common-mode clamp loops are not broken yet.
-     - Stability bench; the offset bench's 30 samples, which time out if
-       they do not settle; the function bench fails if its two analysis
-       windows disagree, and the psrr bench if the output holds more than
-       its ripple tone. The clamp loops are listed in signoff/pending.
+     - Stability bench; the function bench fails if its two analysis
+       windows disagree, the psrr bench if the output holds more than its
+       ripple tone, and the thd bench, at each corner and in its 10
+       mismatch samples, if the output holds more than 1 mV beside its tone
+       and harmonics. The clamp loops are listed in signoff/pending.
    * - 3
      - Class-A common-gate inputs cannot carry the common current within
        the current budget.
@@ -341,7 +345,14 @@ The specification plants two faults in circuits and one in the layout.
   any simulation. Swapping the two gate lines at the top level was tried
   first, but the filter then has no -3 dB corner to measure, and a bench
   that cannot measure is no catch.
-* The second circuit fault moves a figure of the model and comes with it.
+* The second circuit fault draws the output device of the OTRA's PMOS
+  mirror 60.9 um wide in the OTRA's schematic, 1 % wider than intended
+  (tests/faults/otra_mirror_output_one_percent_wide.patch). The model's
+  OTRA blocks are simulated from that schematic, so the p/n path match that
+  the model fits moves further from one and the model's passband gain
+  leaves +-0.5 dB; the project's row model_gain on the model bench fails
+  (0.69 dB at tt in a development run). The drawn core keeps its own
+  width, so the transistors' rows do not see it.
 * The layout fault wires the b device of the pair that feeds a2 into the
   l2 b2 summer to the summer's p input
   (tests/faults/l2_pair_device_on_wrong_input.patch). It fails the
@@ -354,8 +365,6 @@ These planned faults are not planted:
   the fault could not be told from the design.
 * The tune_gen replica's source on vss instead of vcm (noise or thd): the
   same, for the noise and thd rows.
-* One mirror device 1 % wide (gain, and the model's Rm): the candidate for
-  the model's circuit fault, chosen with the model.
 * The l2 x balancing capacitor dropped (thd at slow_cold): the thd row is
   not met.
 * The pair area halved (the model's gain spread): one model fault is

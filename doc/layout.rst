@@ -200,7 +200,10 @@ In a first run, sample 19 of its 30 did not finish within the bench's 10
 minutes, while a second sign-off run shared the machine. In the CI run, with
 30 minutes, it finished, but its output still moved from -17.58 to
 -17.82 mV between the windows at 30 and 38 us, so the bench refused to
-read it. Every other row of the CI run equals the extracted column.
+read it. Every other row of the CI run equals the extracted column. The offset bench has since been
+changed to read the operating point at code 18 in each sample; on the
+extracted core the row then reads 20.7 mV sigma over 30 samples (the
+datasheet's sign-off run).
 
 .. list-table::
    :header-rows: 1

@@ -21,6 +21,10 @@ THD_PEAK_V = 0.15
 NOISE_BAND_HZ = (1e4, 8e6)
 # output content beside the ripple tone that the psrr bench still accepts
 PSRR_REST_V = 1e-3
+# output content beside the tone and its harmonics that the thd bench still
+# accepts: the sign-off run's corners and mismatch samples hold 0.03 to 0.41 mV
+# of settling there, and an oscillating sample holds far more
+THD_REST_V = 1e-3
 SETTLED_WINDOWS_S = ((30e-6, 32e-6), (38e-6, 40e-6))
 
 
@@ -84,6 +88,10 @@ def bench_thd(run, corner):
     run.run("thd.sp", dict(spice.code_params(result.code), amplitude=f"{amplitude:.6g}"))
     wave = run.raw("thd.raw", "tran")
     output = wave["v(vout)"]
+    rest = measure.residual_rms(wave["time"], output, 1e6, 3e-6, 8e-6)
+    if rest > THD_REST_V:
+        raise measure.MeasurementError(f"the output holds {1e3 * rest:.3g} mV rms beside the tone and its "
+                                       "harmonics: it oscillates or has not settled")
     say("out_peak_mv", 1e3 * abs(measure.tone(wave["time"], output, 1e6, 3e-6, 8e-6)))
     say("thd_dbc", measure.thd_dbc(wave["time"], output, 1e6, 3e-6, 8e-6))
 
@@ -153,10 +161,19 @@ def bench_idd(run, corner):
     say("vcm_ua", 1e6 * settled_mean(wave["time"], common, 0.05e-6, "vcm current"))
 
 
+# the operating point must have the bias running: the supply current of the
+# idd row lies near 1.8 mA, and one that has not started takes far less
+STARTED_IDD_A = (1.0e-3, 3.0e-3)
+
+
 def bench_offset(run, corner):
-    wave = power_up(run, DEFAULT_CODE)
-    offset = wave["v(vout)"] - wave["v(vcm)"]
-    say("vos_mv", 1e3 * settled_mean(wave["time"], offset, 50e-6, "output offset"))
+    run.run("offset.sp", spice.code_params(DEFAULT_CODE))
+    point = run.raw("offset.raw")
+    supply = -float(np.real(point["i(vsupply)"][0]))
+    if not STARTED_IDD_A[0] < supply < STARTED_IDD_A[1]:
+        raise measure.MeasurementError(f"the operating point draws {1e3 * supply:.3g} mA: the bias has not started")
+    say("idd_ma", 1e3 * supply)
+    say("vos_mv", 1e3 * float(np.real(point["v(vout)"][0] - point["v(vcm)"][0])))
 
 
 # Function from power-up
@@ -224,6 +241,12 @@ def bench_startup(run, corner):
     say("vref_peak_ua", 1e6 * float(np.max(np.abs(wave["i(vreference)"]))))
 
 
+def bench_model(run, corner):
+    # the model bench builds on this module's trim and response
+    from . import model_bench
+    model_bench.bench_model(run, corner)
+
+
 BENCHES = {
     "ac": bench_ac,
     "drift": bench_drift,
@@ -235,6 +258,7 @@ BENCHES = {
     "function": bench_function,
     "stability": bench_stability,
     "startup": bench_startup,
+    "model": bench_model,
 }
 
 

@@ -2,7 +2,7 @@
 
 shelf-ladder is the receive anti-alias filter of an Ethernet PHY's analog front end on SKY130: a third-order Butterworth low-pass filter with a 4 MHz corner, tuned by a 5-bit code. It is a wave active filter. Each element of a doubly terminated LC ladder (shunt C1, series L2, shunt C3) is replaced by its wave equivalent built from operational transresistance amplifiers (OTRAs), and every resistor is a pair of nfet_01v8_lvt devices in triode whose gate-voltage difference sets its conductance. The two devices of a pair share their signal terminal and end on the two inputs of an OTRA, so their even-order currents cancel in the OTRA's current difference.
 
-This revision draws the core: the three wave sections, with their seven OTRAs, 26 MOS-C pairs and capacitors in common-centroid form, come from one Magic script, and every row is simulated with the core extracted from that layout. The filter tunes to 4 MHz, its loops keep their margins at every corner, and it meets its supply current and passband gain. Noise, distortion, supply rejection, the stopband and the mismatch rows are still open (see Results and signoff/pending).
+The core, the three wave sections with their seven OTRAs, 26 MOS-C pairs and capacitors in common-centroid form, is drawn by one Magic script, and every row is simulated with the core extracted from that layout. The filter tunes to 4 MHz, its loops keep their margins at every corner, and it meets its supply current and passband gain. The error and noise model (shelf_ladder/model.py) takes its parameters from block simulations at each corner and agrees with the transistors' corner within 1.9 %. Noise, distortion, supply rejection, the stopband and the mismatch rows are still open (see Results and signoff/pending). The datasheet, with its error budget and curves, is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -43,7 +43,7 @@ This revision draws the core: the three wave sections, with their seven OTRAs, 2
 
 ## Results
 
-Every row below is the sign-off run of this revision, `signoff run signoff/shelf_ladder.toml`, with the core (the three wave sections, drawn by layout/wave_core.tcl) simulated from its extracted layout, capacitance only, and bias, tune_gen and out_buffer from their schematics. signoff's own table calls these rows "on the schematic"; its run folders hold the core as "wave_core, extracted by Magic". The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and cap low). The function, ac, drift, thd, psrr, noise and stability benches search the tuning code at their own corner before they measure; idd, offset and startup run at code 18. Gains are taken from the vin pin to vout. The page Layout sets every row beside the schematic of the same revision.
+Every row below is the sign-off run of this revision, `signoff run signoff/shelf_ladder.toml` (16 minutes here, ending in SIGNOFF OPEN), with the core (the three wave sections, drawn by layout/wave_core.tcl) simulated from its extracted layout, capacitance only, and bias, tune_gen and out_buffer from their schematics. signoff's own table calls these rows "on the schematic"; its run folders hold the core as "wave_core, extracted by Magic". The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and cap low). The function, ac, drift, thd, psrr, noise, stability and model benches search the tuning code at their own corner before they measure; idd, offset and startup run at code 18. Gains are taken from the vin pin to vout. The datasheet (doc/datasheet.rst) gives the same rows with their minimum, typical and maximum, generated from this run by `make datasheet`; the page Layout sets every row beside the schematic.
 
 | Row | Limit | tt | slow_cold | fast_hot | Mismatch at tt | Status |
 |---|---|---|---|---|---|---|
@@ -62,10 +62,13 @@ Every row below is the sign-off run of this revision, `signoff run signoff/shelf
 | output buffer phase margin | >= 60 deg | 73.8 | 80.1 | 67.7 |  | met |
 | start-up, worst of 1 us and 1 ms ramps | <= 20 us | 1.77 | 2.42 | 0.96 |  | met |
 | THD at tt (stretch) | <= -50 dBc | -32.2 | | | | missed |
-| untrimmed output offset, sigma (stretch) | <= 3 mV | | | | not measured: sample 19 did not settle; 19.8 over 30 samples on the schematic | not measured |
-| model corner against the transistors | <= 3 % | | | | | model not built |
+| untrimmed output offset, sigma (stretch) | <= 3 mV | | | | 20.7 (30 samples) | missed |
+| model corner against the transistors' | <= 3 % | 1.91 | 0.63 | 0.12 |  | met |
+| model passband gain (the project's row) | -0.5 to 0.5 dB | 0.17 | -0.03 | -0.15 |  | met |
 
-The offset row has no figure on the extracted core. Its sample 19 still moved from -17.58 to -17.82 mV between the windows at 30 and 38 us after power-up, so the bench refused to read it. The other 29 samples settled.
+The model rows come from the bench `model`: at each corner it chooses the code on the whole filter, simulates the gate lines, one pair, each of the seven OTRAs with its loads in place and the drawn core's wiring on its inner nets, the MIM capacitors and the output buffer, fits the model, and compares. The row model_gain is the project's own: the model's passband gain held to the specification's gain limit, through which the model's planted fault is caught. The page Error and noise model (doc/model.rst) gives the equations, the blocks and the model's account of the open rows; the datasheet gives the error budget.
+
+The offset bench reads the operating point at code 18 in each of its 30 samples; the earlier power-up transients took about two minutes a sample and one sample had not settled at 38 us.
 
 The core's own configuration, `signoff run signoff/wave_core.toml`, ends in SIGNOFF PASS: no DRC violation in Magic's full rules or the kit's KLayout deck, an LVS match of 530 devices and 14 ports, and the core alone at 3.67, 5.09 and 2.89 MHz (extracted) within its 2.8 to 5.9 MHz window. The planted layout fault fails that window. The drawn core and its wiring are described in doc/layout.rst.
 
@@ -83,16 +86,16 @@ Run the tests:
 
     make test
 
-`make test` first draws the core (`make layout`, Magic in batch, into build/layout/wave_core.gds). Other targets: `make plots` redraws the layout picture in doc/, `make signoff` runs every configuration in signoff/ whole, `make blocks` runs the block benches at tt, slow_cold and fast_hot, and `make crossings` runs the trim search and each block's shortest bench at the crossings of the specification's ranges. CI runs `.ci/run`, which installs what it uses, runs `make test`, signs off every configuration and prints signoff/pending. Two runs on clean clones of this revision took 28.2 and 30.5 minutes here, most of it the filter's sign-off with the extracted core.
+`make test` first draws the core (`make layout`, Magic in batch, into build/layout/wave_core.gds). Other targets: `make plots` redraws the layout picture in doc/, `make signoff` runs every configuration in signoff/ whole, `make datasheet` writes the datasheet's generated tables and curves from the last whole sign-off run of the filter (about 10 minutes, 96 ac runs for the curves), `make blocks` runs the block benches at tt, slow_cold and fast_hot, and `make crossings` runs the trim search and each block's shortest bench at the crossings of the specification's ranges. CI runs `.ci/run`, which installs what it uses, runs `make test`, signs off every configuration and prints signoff/pending. Two runs on clean clones of this revision took 28.2 and 30.5 minutes here, most of it the filter's sign-off with the extracted core.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE, and the tuning generator with its output |
-| benches/ | the sign-off benches as plain ngspice decks; benches/blocks/ holds the block benches |
-| shelf_ladder/ | raw-file reader, measurements, trim search, the sign-off command benches and the block runner |
+| benches/ | the sign-off benches as plain ngspice decks; benches/blocks/ holds the block benches and benches/model/ the model's block decks |
+| shelf_ladder/ | raw-file reader, measurements, trim search, the sign-off command benches, the block runner, the error and noise model with its bench, and the datasheet generator |
 | layout/ | wave_core.tcl, the Magic script that draws the core, and the script that pictures it |
 | signoff/ | the configurations of the filter and of the core alone, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | layout, design review, measurements and one note per design failure under doc/failures/ |
+| doc/ | datasheet, error and noise model, layout, design review, measurements and one note per design failure under doc/failures/ |
