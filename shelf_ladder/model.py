@@ -39,6 +39,7 @@ small).
 """
 
 from dataclasses import dataclass, field, replace
+from math import comb
 
 import numpy as np
 
@@ -464,7 +465,6 @@ def integrated_noise(circuit, low_hz=1e4, high_hz=8e6, points=200):
 
 def harmonic_currents(coefficients, amplitude, phase, order):
     """Complex amplitude of harmonic 'order' of a polynomial current driven by a cosine."""
-    from math import comb
     total = 0.0
     for power, coefficient in enumerate(coefficients, start=1):
         if power < order or (power - order) % 2:

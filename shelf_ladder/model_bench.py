@@ -19,10 +19,10 @@ DECKS = spice.BENCHES / "model"
 FIT_BAND_HZ = (3e5, 3e7)
 NOISE_BAND_HZ = bench.NOISE_BAND_HZ
 CURVE_DEGREE = 7
-
-
-def say(name, value):
-    bench.say(name, value)
+# the OTRA block's port voltages, and its port currents as they enter the OTRA:
+# vprobe_o carries the current that the OTRA delivers
+PORT_VOLTAGES = ("v(inp)", "v(inn)", "v(out)")
+PORT_CURRENTS = (("i(vprobe_p)", 1), ("i(vprobe_n)", 1), ("i(vprobe_o)", -1))
 
 
 @dataclass
@@ -104,9 +104,14 @@ def pair_block(run, ga, gb):
         if not 0 <= body[port] <= total:
             raise measure.MeasurementError(f"the pair's body takes {body[port]:g} F of {total:g} F at {port}")
         capacitance[port] = total - body[port]
-    pair = model.Pair(g, kappa, capacitance["s"], capacitance["a"], capacitance["b"],
+    return model.Pair(g, kappa, capacitance["s"], capacitance["a"], capacitance["b"],
                       body["s"], body["a"], body["b"], coefficients["a"], coefficients["b"])
-    return pair, (gate, g_curve, kappa_curve)
+
+
+def port_state(plot):
+    """The OTRA block's three port voltages and the currents into its ports, over frequency."""
+    return (np.array([plot[vector] for vector in PORT_VOLTAGES]),
+            np.array([sign * plot[vector] for vector, sign in PORT_CURRENTS]))
 
 
 def otra_copy(netlist_text, name, extra_lines):
@@ -226,19 +231,15 @@ def otra_block(run, code, name, core, netlist_text, pairs, capacitors, units):
     path.write_text(deck)
     run.run(path, params, name=f"model_otra_{name}")
 
-    # the OTRA's own three-port: port voltages over port currents from three injections
-    runs = [run.raw(f"otra_{port}.raw", "ac") for port in ("p", "n", "o")]
-    frequency = np.real(runs[0]["frequency"])
-    voltages = np.array([[plot[vector] for plot in runs] for vector in ("v(inp)", "v(inn)", "v(out)")])
-    # vprobe_o carries the current that the OTRA delivers; the port current enters it
-    currents = np.array([[sign * plot[vector] for plot in runs]
-                         for vector, sign in (("i(vprobe_p)", 1), ("i(vprobe_n)", 1), ("i(vprobe_o)", -1))])
+    # the OTRA's own three-port: port voltages over port currents from three injections,
+    # each run a column (port, run, frequency)
+    states = [port_state(run.raw(f"otra_{port}.raw", "ac")) for port in ("p", "n", "o")]
+    frequency = np.real(run.raw("otra_p.raw", "ac")["frequency"])
+    voltages = np.stack([voltage for voltage, _ in states], axis=1)
+    currents = np.stack([current for _, current in states], axis=1)
     matrix = np.einsum("ijf,jkf->ikf", voltages, np.moveaxis(np.linalg.inv(np.moveaxis(currents, 2, 0)), 0, 2))
     # each port's open-circuit response to vcm: what the ports show beyond Z times their currents
-    plot = run.raw("otra_cm.raw", "ac")
-    moved = np.array([plot[vector] for vector in ("v(inp)", "v(inn)", "v(out)")])
-    drawn = np.array([sign * plot[vector] for vector, sign in (("i(vprobe_p)", 1), ("i(vprobe_n)", 1),
-                                                               ("i(vprobe_o)", -1))])
+    moved, drawn = port_state(run.raw("otra_cm.raw", "ac"))
     common = moved - np.einsum("ijf,jf->if", matrix, drawn)
     through_p, through_n = matrix[2, 0], matrix[2, 1]
     rm0, cp, pole_hz, z_error = fit_transresistance(frequency, through_p)
@@ -261,8 +262,8 @@ def otra_block(run, code, name, core, netlist_text, pairs, capacitors, units):
                               common=tuple(np.moveaxis(common, 1, 0)))
     figures = {"rm0_mohm": rm0 / 1e6, "cp_pf": cp * 1e12, "pole_mhz": pole_hz / 1e6,
                "pn_match_pct": 100 * mismatch, "pn_lead_ns": lead * 1e9, "pn_fit_error_pct": 100 * ratio_error,
-               "rin_ohm": rin, "lin_uh": lin * 1e6, "rout_kohm": rout / 1e3, "rout_hf_ohm": rout_hf, "inputs_follow_vcm": follow,
-               "z_fit_error_pct": 100 * z_error, "zin_fit_error_pct": 100 * zin_error,
+               "rin_ohm": rin, "lin_uh": lin * 1e6, "rout_kohm": rout / 1e3, "rout_hf_ohm": rout_hf,
+               "inputs_follow_vcm": follow, "z_fit_error_pct": 100 * z_error, "zin_fit_error_pct": 100 * zin_error,
                "in_pa": 1e12 * current(1e6), "en_nv": 1e9 * voltage(1e6)}
     return otra, figures
 
@@ -365,7 +366,7 @@ def fit(run, corner, code):
     text = run.netlist.read_text()
     core, source = core_of(run)
     ga, gb = gate_voltages(run, code)
-    pair, curves = pair_block(run, ga, gb)
+    pair = pair_block(run, ga, gb)
     sizes = [size for units in core.mim.values() for size in units]
     unit_values = mim_capacitance(run, sizes)
 
@@ -388,7 +389,6 @@ def fit(run, corner, code):
     circuit = model.Filter(otras, pairs, capacitors, temperature_c=corner.temp,
                            common_resistance=common_source_resistance())
     figures["core_from"] = source
-    figures["curves"] = curves
     return Fitted(circuit, buffer, buffer_noise, figures, wiring)
 
 
@@ -425,27 +425,27 @@ def bench_model(run, corner):
     transistor_corner = measure.corner_frequency(frequency, gain, bench.REFERENCE_HZ)
     fitted = fit(run, corner, result.code)
     model_corner = corner_hz(fitted)
-    say("transistor_corner_mhz", transistor_corner / 1e6)
-    say("model_corner_mhz", model_corner / 1e6)
-    say("corner_error_pct", abs(100 * (model_corner / transistor_corner - 1)))
+    bench.say("transistor_corner_mhz", transistor_corner / 1e6)
+    bench.say("model_corner_mhz", model_corner / 1e6)
+    bench.say("corner_error_pct", abs(100 * (model_corner / transistor_corner - 1)))
     # the fitted equations alone, without the measured three-ports
     equations = Fitted(fitted.circuit.parametric(), fitted.buffer, fitted.buffer_noise, {})
-    say("equations_corner_error_pct", 100 * (corner_hz(equations) / transistor_corner - 1))
+    bench.say("equations_corner_error_pct", 100 * (corner_hz(equations) / transistor_corner - 1))
 
     passband = float(measure.db(response(fitted, [bench.REFERENCE_HZ])[0]))
-    say("model_gain_db", passband)
-    say("model_atten_db", passband - float(measure.db(response(fitted, [bench.STOP_HZ])[0])))
+    bench.say("model_gain_db", passband)
+    bench.say("model_atten_db", passband - float(measure.db(response(fitted, [bench.STOP_HZ])[0])))
     transistor_passband = measure.gain_db(frequency, gain, bench.REFERENCE_HZ)
-    say("transistor_gain_db", transistor_passband)
-    say("transistor_atten_db", transistor_passband - measure.gain_db(frequency, gain, bench.STOP_HZ))
+    bench.say("transistor_gain_db", transistor_passband)
+    bench.say("transistor_atten_db", transistor_passband - measure.gain_db(frequency, gain, bench.STOP_HZ))
     total, shares = noise_rms(fitted)
-    say("model_noise_uvrms", 1e6 * total)
+    bench.say("model_noise_uvrms", 1e6 * total)
     for name, value in shares.items():
-        say("model_noise_" + name.replace(" ", "_") + "_uvrms", 1e6 * value)
-    say("model_thd_dbc", model.thd_dbc(fitted.circuit, bench.THD_PEAK_V))
+        bench.say("model_noise_" + name.replace(" ", "_") + "_uvrms", 1e6 * value)
+    bench.say("model_thd_dbc", model.thd_dbc(fitted.circuit, bench.THD_PEAK_V))
     for key, value in fitted.figures.items():
         if isinstance(value, float):
-            say(key, value)
+            bench.say(key, value)
     save(fitted, run.folder / "model.json", corner=corner.name, code=result.code,
          transistor=_complex(gain) | {"frequency": list(frequency)}, netlist=fitted.figures["core_from"])
     bench.note(f"the model's blocks are schematic cells; its core's capacitors come from the "
