@@ -86,7 +86,7 @@ Run the tests:
 
     make test
 
-`make test` first draws the core (`make layout`, Magic in batch, into build/layout/wave_core.gds). Other targets: `make plots` redraws the layout picture in doc/, `make signoff` runs every configuration in signoff/ whole, `make datasheet` writes the datasheet's generated tables and curves from the last whole sign-off run of the filter (about 10 minutes, 96 ac runs for the curves), `make blocks` runs the block benches at tt, slow_cold and fast_hot, and `make crossings` runs the trim search and each block's shortest bench at the crossings of the specification's ranges. CI runs `.ci/run`, which installs what it uses, runs `make test`, signs off every configuration and prints signoff/pending. CI on a clean clone of commit 8096670, which added the model and moved the offset bench to the operating point, took 18.8 minutes here, about 17 of them the filter's sign-off; the earlier power-up offset bench had held it near 30 minutes.
+`make test` first draws the core (`make layout`, Magic in batch, into build/layout/wave_core.gds). Other targets: `make plots` redraws the layout picture in doc/, `make signoff` runs every configuration in signoff/ whole, `make datasheet` writes the datasheet's generated tables and curves from the last whole sign-off run of the filter (about 10 minutes, 96 ac runs for the curves), `make blocks` runs the block benches at tt, slow_cold and fast_hot, and `make crossings` runs the trim search and each block's shortest bench at the crossings of the specification's ranges. CI runs `.ci/run`, which installs what it uses, runs `make test`, signs off every configuration and prints signoff/pending. CI on clean clones of commit 8096670, which added the model and moved the offset bench to the operating point, and of b87d128, which tidied the model bench, took 18.8 and 23.3 minutes here (the filter's sign-off 17 and 21 of them, on a machine that ran slower the second time); the earlier power-up offset bench had held CI near 30 minutes. Both runs gave the same 72 values as the sign-off run that the datasheet reports.
 
 ## Layout of the repository
 
