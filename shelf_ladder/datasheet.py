@@ -96,14 +96,13 @@ def without(circuit, part, wiring):
 def budget(fitted, data):
     """Each part's share of the corner, the passband gain and the THD, and the noise by source."""
     wiring = {(first, second): value for first, second, value in data.get("wiring", [])}
-    full = model_bench.Fitted(fitted.circuit, fitted.buffer, fitted.buffer_noise, {})
-    corner = model_bench.corner_hz(full)
-    gain = float(measure.db(model_bench.response(full, [bench.REFERENCE_HZ])[0]))
+    corner = model_bench.corner_hz(fitted)
+    gain = float(measure.db(model_bench.response(fitted, [bench.REFERENCE_HZ])[0]))
     thd = model.thd_dbc(fitted.circuit, bench.THD_PEAK_V)
     shares = []
     for part, label in PARTS:
         reduced = without(fitted.circuit, part, wiring)
-        other = model_bench.Fitted(reduced, fitted.buffer, fitted.buffer_noise, {})
+        other = replace(fitted, circuit=reduced)
         shares.append((label,
                        100 * (corner / model_bench.corner_hz(other) - 1),
                        gain - float(measure.db(model_bench.response(other, [bench.REFERENCE_HZ])[0])),
@@ -296,13 +295,7 @@ def plot_noise(models, path):
     figure, axes = plt.subplots(1, 3, figsize=(11, 3.2), sharey=True)
     frequency = np.geomspace(*bench.NOISE_BAND_HZ, 120)
     for axis, corner in zip(axes, CORNERS):
-        fitted = models[corner]["fitted"]
-        buffer = np.abs(np.array([measure.value_at(fitted.buffer[0], fitted.buffer[1], f) for f in frequency]))
-        groups = {}
-        for name, power in model.output_noise(fitted.circuit, frequency).items():
-            key = "pairs" if name.startswith("pair") else name.split()[0] + " " + name.split()[-1]
-            groups[key] = groups.get(key, 0) + power * buffer ** 2
-        groups["buffer"] = np.interp(np.log(frequency), np.log(fitted.buffer_noise[0]), fitted.buffer_noise[1]) ** 2
+        groups = model_bench.noise_densities(models[corner]["fitted"], frequency)
         total = sum(groups.values())
         for name, power in groups.items():
             axis.loglog(frequency / 1e6, 1e9 * np.sqrt(power), lw=1, label=name)

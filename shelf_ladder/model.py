@@ -43,10 +43,12 @@ from math import comb
 
 import numpy as np
 
+from . import measure
+
 K_BOLTZMANN = 1.380649e-23
 
 
-class ModelError(ValueError):
+class ModelError(measure.MeasurementError):
     """A model cannot be built or solved from the parameters given."""
 
 
@@ -67,7 +69,7 @@ class Density:
 @dataclass(frozen=True)
 class Otra:
     """One OTRA's small-signal parameters, as fitted from its block simulation."""
-    rm0: float = np.inf            # loaded DC transresistance, ohm
+    rm0: float = np.inf            # DC transresistance, the OTRA's own with its load outside, ohm
     cp: float = 0.0                # transresistance capacitance, F
     pole_hz: float = np.inf        # second pole of Z(s), Hz
     mismatch: float = 0.0          # e: the n path's gain over the p path's at low frequency, less one
@@ -224,11 +226,6 @@ class Filter:
     temperature_c: float = 27.0
     # the bench feeds vcm through this resistance; zero holds vcm at AC ground
     common_resistance: float = 0.0
-
-    def with_otras(self, **changes):
-        """A copy whose OTRAs all take the given parameters."""
-        return replace(self, otras={name: (site, replace(otra, **changes))
-                                    for name, (site, otra) in self.otras.items()})
 
     def with_pairs(self, **changes):
         return replace(self, pairs=[(site, replace(pair, **changes)) for site, pair in self.pairs])
@@ -407,10 +404,6 @@ def corner_hz(circuit, reference_hz=1e5, low_hz=1e5, high_hz=4e7, drop_db=3.0103
     return float(np.sqrt(low * high))
 
 
-def gain_db(circuit, frequency):
-    return float(20 * np.log10(abs(response(circuit, [frequency])[0])))
-
-
 # Noise
 
 def density(value, frequency):
@@ -450,15 +443,6 @@ def output_noise(circuit, frequency):
             # the magnitude is all that noise needs
             shares.setdefault(name, np.zeros(len(frequency)))[k] += abs(adjoint[row]) ** 2 * power
     return shares
-
-
-def integrated_noise(circuit, low_hz=1e4, high_hz=8e6, points=200):
-    """Integrated output noise in V rms, with each source's share (rms)."""
-    frequency = np.geomspace(low_hz, high_hz, points)
-    shares = output_noise(circuit, frequency)
-    integrated = {name: float(np.sqrt(np.trapezoid(power, frequency))) for name, power in shares.items()}
-    total = float(np.sqrt(sum(value ** 2 for value in integrated.values())))
-    return total, integrated
 
 
 # Distortion residue from the pairs' curves

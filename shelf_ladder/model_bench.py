@@ -8,11 +8,11 @@ the model, and compares the model's corner with the transistors'.
 
 import json
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
-from . import bench, measure, model, spice, topology
+from . import bench, loops, measure, model, spice, topology
 
 DECKS = spice.BENCHES / "model"
 # band over which Z(s) and Zin(s) are fitted, around the corner and the stopband row
@@ -116,13 +116,10 @@ def port_state(plot):
 
 def otra_copy(netlist_text, name, extra_lines):
     """The OTRA cell of the netlist as otra_model, with its inner wiring added."""
-    ports, body = topology.lines_of(netlist_text, "otra")
-    header = netlist_text[netlist_text.lower().index(".subckt otra "):].splitlines()[0]
-    header = header.replace(".subckt otra ", ".subckt otra_model ", 1)
-    lines = [f"* OTRA {name} for the model: the cell's devices and the wiring of its drawn copy", header]
-    lines += [" ".join(tokens) for tokens in body]
-    lines += extra_lines + [".ends otra_model"]
-    return "\n".join(lines) + "\n"
+    lines = loops.subcircuit(netlist_text, "otra")
+    header = re.sub(r"\.subckt\s+otra\b", ".subckt otra_model", lines[0], flags=re.I)
+    return "\n".join([f"* OTRA {name} for the model: the cell's devices and the wiring of its drawn copy",
+                      header] + lines[1:-1] + extra_lines + [".ends otra_model"]) + "\n"
 
 
 def fit_transresistance(frequency, transresistance):
@@ -196,7 +193,7 @@ def noise_split(frequency, first, second, load_first, load_second):
             model.Density(axis, tuple(float(v) for v in np.sqrt(voltage))))
 
 
-def otra_block(run, code, name, core, netlist_text, pairs, capacitors, units):
+def otra_block(run, code, name, core, netlist_text, pairs, capacitors):
     """One OTRA with its loads in place: Z(s), its p/n match, Zin(s) and its noise.
 
     Every pair of the core is the same cell at the same gate lines, so the
@@ -221,7 +218,7 @@ def otra_block(run, code, name, core, netlist_text, pairs, capacitors, units):
     gload_n = load[site.minus] - feedback.ga
     if min(gload_p, gload_n, out_conductance) <= 0:
         raise measure.MeasurementError(f"OTRA {name} has no load in place")
-    wiring = topology.inner_capacitors(core, name, units)
+    wiring = topology.inner_capacitors(core, name)
     (run.folder / "otra_model.spice").write_text(otra_copy(netlist_text, name, wiring))
     instance = " ".join(f"{key}={value}" for key, value in core.otra_parameters[name].items())
     params = dict(spice.code_params(code), gload_p=f"{gload_p:.6g}", gload_n=f"{gload_n:.6g}",
@@ -381,7 +378,7 @@ def fit(run, corner, code):
                           "pair_c_signal_ff": pair.c_signal * 1e15, "pair_c_a_ff": pair.c_a * 1e15,
                           "pair_c_b_ff": pair.c_b * 1e15}
     for name in core.otras:
-        otra, otra_figures = otra_block(run, code, name, core, text, pairs, capacitors, units)
+        otra, otra_figures = otra_block(run, code, name, core, text, pairs, capacitors)
         otras[name] = (core.otras[name], otra)
         for key, value in otra_figures.items():
             figures[f"{name}_{key}"] = value
@@ -392,11 +389,15 @@ def fit(run, corner, code):
     return Fitted(circuit, buffer, buffer_noise, figures, wiring)
 
 
+def buffer_at(fitted, frequency):
+    """The output buffer's measured response at each frequency."""
+    return np.array([measure.value_at(fitted.buffer[0], fitted.buffer[1], f) for f in np.atleast_1d(frequency)])
+
+
 def response(fitted, frequency):
     """The model's output over its input, with the buffer's measured response."""
     frequency = np.atleast_1d(frequency)
-    buffer = np.array([measure.value_at(fitted.buffer[0], fitted.buffer[1], f) for f in frequency])
-    return model.response(fitted.circuit, frequency) * buffer
+    return model.response(fitted.circuit, frequency) * buffer_at(fitted, frequency)
 
 
 def corner_hz(fitted):
@@ -404,18 +405,25 @@ def corner_hz(fitted):
     return measure.corner_frequency(frequency, response(fitted, frequency), bench.REFERENCE_HZ)
 
 
+def noise_densities(fitted, frequency):
+    """The model's output noise density squared (V^2/Hz) at each frequency, by group of sources.
+
+    The core's sources pass through the buffer; the buffer adds its own.
+    """
+    buffer = np.abs(buffer_at(fitted, frequency))
+    groups = {}
+    for name, power in model.output_noise(fitted.circuit, frequency).items():
+        group = "pairs" if name.startswith("pair") else name.split()[0] + " " + name.split()[-1]
+        groups[group] = groups.get(group, 0) + power * buffer ** 2
+    groups["buffer"] = np.interp(np.log(frequency), np.log(fitted.buffer_noise[0]), fitted.buffer_noise[1]) ** 2
+    return groups
+
+
 def noise_rms(fitted):
     """The model's integrated output noise over the row's band, with each share (V rms)."""
     frequency = np.geomspace(*NOISE_BAND_HZ, 240)
-    buffer = np.abs(np.array([measure.value_at(fitted.buffer[0], fitted.buffer[1], f) for f in frequency]))
-    shares = {}
-    for name, power in model.output_noise(fitted.circuit, frequency).items():
-        group = name.split()[0] + "s" if name.startswith("pair") else name.split()[0] + " " + name.split()[-1]
-        shares[group] = shares.get(group, 0) + power * buffer ** 2
-    buffer_density = np.array([np.interp(np.log(f), np.log(fitted.buffer_noise[0]),
-                                         fitted.buffer_noise[1]) for f in frequency])
-    shares["buffer"] = buffer_density ** 2
-    integrated = {name: float(np.sqrt(np.trapezoid(power, frequency))) for name, power in shares.items()}
+    integrated = {name: float(np.sqrt(np.trapezoid(power, frequency)))
+                  for name, power in noise_densities(fitted, frequency).items()}
     return float(np.sqrt(sum(value ** 2 for value in integrated.values()))), integrated
 
 
@@ -429,7 +437,7 @@ def bench_model(run, corner):
     bench.say("model_corner_mhz", model_corner / 1e6)
     bench.say("corner_error_pct", abs(100 * (model_corner / transistor_corner - 1)))
     # the fitted equations alone, without the measured three-ports
-    equations = Fitted(fitted.circuit.parametric(), fitted.buffer, fitted.buffer_noise, {})
+    equations = replace(fitted, circuit=fitted.circuit.parametric())
     bench.say("equations_corner_error_pct", 100 * (corner_hz(equations) / transistor_corner - 1))
 
     passband = float(measure.db(response(fitted, [bench.REFERENCE_HZ])[0]))

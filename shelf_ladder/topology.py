@@ -9,24 +9,21 @@ role (c1_y), and its inner nets by the path to it (xc1_xotra_y_gain).
 import re
 from dataclasses import dataclass
 
-from . import model, spice
+from . import loops, measure, model, spice
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 SECTIONS = {"xc1": "wave_c1", "xl2": "wave_l2", "xc3": "wave_c3"}
 
 
-class TopologyError(ValueError):
+class TopologyError(measure.MeasurementError):
     """A netlist does not hold the core that the model expects."""
 
 
 def lines_of(text, name):
-    """Element lines of one subcircuit, continuations joined, comments dropped, and its ports."""
-    text = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"^\s*\.subckt\s+{name}\s+(.*?)$(.*?)^\s*\.ends\b", text, re.M | re.S | re.I)
-    if not match:
-        raise TopologyError(f"the netlist holds no subcircuit {name}")
-    ports = [token for token in match.group(1).split() if "=" not in token]
-    body = [line.split() for line in match.group(2).splitlines()]
+    """The ports of one subcircuit, and its element lines as tokens, comments dropped."""
+    lines = loops.subcircuit(text, name)
+    ports = [token for token in lines[0].split()[2:] if "=" not in token]
+    body = [line.split() for line in lines[1:-1]]
     return ports, [tokens for tokens in body if tokens and not tokens[0].startswith("*")]
 
 
@@ -53,7 +50,7 @@ class Core:
 
 def schematic_core(cells=spice.CELLS):
     """The core's OTRAs, pairs and designed capacitors, from its hand-written cells."""
-    core_ports, core_lines = lines_of((cells / "wave_core.spice").read_text(), "wave_core")
+    _, core_lines = lines_of((cells / "wave_core.spice").read_text(), "wave_core")
     otras, otra_parameters, otra_paths, pairs, mim = {}, {}, {}, [], {}
     for tokens in core_lines:
         instance, cell = tokens[0].lower(), tokens[-1]
@@ -165,7 +162,7 @@ def network_capacitors(core, unit_capacitance):
     return result
 
 
-def inner_capacitors(core, name, unit_capacitance):
+def inner_capacitors(core, name):
     """Capacitors on one OTRA's inner nets, as lines for a copy of its cell.
 
     Each goes from the inner net to the OTRA's own port where the other end is
