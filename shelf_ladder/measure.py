@@ -55,6 +55,17 @@ def corner_frequency(frequency, response, reference_hz, drop_db=3.0103):
     return float(np.exp(log_corner))
 
 
+def mean_step_pct(first_hz, last_hz, steps):
+    """Mean change of a corner per code step, in %, from the first code's corner to the last's."""
+    if steps < 1:
+        raise MeasurementError(f"a step count of {steps} gives no step")
+    if not (np.isfinite(first_hz) and np.isfinite(last_hz)) or first_hz <= 0 or last_hz <= 0:
+        raise MeasurementError(f"corners of {first_hz:g} and {last_hz:g} Hz give no step")
+    if last_hz <= first_hz:
+        raise MeasurementError(f"the corner falls from {first_hz:g} to {last_hz:g} Hz as the code rises")
+    return float(100.0 * ((last_hz / first_hz) ** (1.0 / steps) - 1.0))
+
+
 def resample(time, signal, start, stop, points):
     """Signal on a uniform grid from start to stop (stop excluded)."""
     time = np.asarray(time, dtype=float)

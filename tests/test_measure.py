@@ -54,6 +54,24 @@ def test_frequency_outside_sweep_fails():
         measure.gain_db(frequency, response, 1e9)
 
 
+def test_mean_step_of_a_four_percent_ladder():
+    print("31 steps of 4 % and of 3.2 %")
+    assert measure.mean_step_pct(2e6, 2e6 * 1.04 ** 31, 31) == pytest.approx(4.0, abs=1e-9)
+    assert measure.mean_step_pct(2e6, 2e6 * 1.032 ** 31, 31) == pytest.approx(3.2, abs=1e-9)
+
+
+def test_mean_step_tells_the_step_count():
+    print("the same span over 31 and 15 steps")
+    assert measure.mean_step_pct(1e6, 4e6, 15) > 1.9 * measure.mean_step_pct(1e6, 4e6, 31)
+
+
+@pytest.mark.parametrize("first, last", [(4e6, 2e6), (2e6, 2e6), (0.0, 2e6), (2e6, float("nan"))])
+def test_mean_step_of_a_falling_or_broken_range_fails(first, last):
+    print("corners", first, "and", last)
+    with pytest.raises(measure.MeasurementError):
+        measure.mean_step_pct(first, last, 31)
+
+
 def sinusoid(harmonics, fundamental=1e6, stop=5e-6, step=1e-9):
     time = np.arange(0, stop + step / 2, step)
     values = 0.5 + sum(amplitude * np.sin(2 * np.pi * order * fundamental * time + 0.3 * order)
