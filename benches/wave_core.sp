@@ -1,6 +1,6 @@
 * Wave core frequency response
 
-* Fix the gate lines at the tt trim, code 18
+* Fix the gate lines near the tt trim
 * Keep these values at every corner, so that the figure shows the core's own
 * spread rather than the tuning generator's tracking.
 .param ga_line=1.3548 gb_line=1.1563

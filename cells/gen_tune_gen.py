@@ -4,12 +4,22 @@ import pathlib
 import sys
 
 # String targets
+# Each pair works into an OTRA input of about 1 kohm, so the corner follows a
+# tap's height r above gb only as r / (1 + COMPRESSION r). The taps are spaced
+# for STEP in the corner, not in ga - gb. The corner's own compression runs from
+# 0.36 at fast_hot to 0.48 at slow_cold. 0.378 with this top segment trims tt,
+# slow_cold and fast_hot just under 4 MHz, where the short stopband has the most
+# margin at 12 MHz.
 STEP = 1.04
+COMPRESSION = 0.378
+TOP_SEGMENT = 0.065
 CODES = 32
 STRING_RESISTANCE = 72e3
 
-# Replica reference, as a fraction of vref - vcm
-REPLICA_DRAIN_FRACTION = 0.0702
+# Replica drain reference, as a fraction of vref - vcm
+# 6.65 % puts Vb about 20 mV under the pairs' HD2 null at tt, and the top code
+# then reaches 4.4 MHz at slow_cold, room for that corner's mismatch spread.
+REPLICA_DRAIN_FRACTION = 0.0665
 DIVIDER_RESISTANCE = 1e6
 
 # res_high_po model, body plus one contact head per finger
@@ -28,6 +38,8 @@ ISOLATION_WIDTH = 1.41
 ISOLATION_TARGET_LENGTH = 8.0
 
 # Transistors
+ERROR_INPUT = (24.0, 12.0)
+ERROR_LOAD = (8.0, 16.0)
 SWITCH_P = (8.0, 0.35)
 SWITCH_N = (2.0, 0.15)
 INVERTER_P = (2.0, 0.35)
@@ -52,9 +64,6 @@ NFET_NATIVE = "sky130_fd_pr__nfet_03v3_nvt"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 RES = "sky130_fd_pr__res_high_po"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-
-# The netlist goes beside this script unless a path is given.
-OUTPUT = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).resolve().parent / "tune_gen.spice"
 
 
 def effective_width(width):
@@ -104,13 +113,25 @@ def chain(prefix, nodes, width, length):
             for index in range(len(nodes) - 1)]
 
 
+def tap_fractions():
+    """Each tap's height above gb as a fraction of vref - gb, codes 0 to 31."""
+    top = 1.0 - TOP_SEGMENT
+    corner_top = top / (1.0 + COMPRESSION * top)
+    fractions = []
+    for code in range(CODES):
+        corner = corner_top * STEP ** (code - CODES + 1)
+        fractions.append(corner / (1.0 - COMPRESSION * corner))
+    return fractions
+
+
 def plan_string():
     # segment k joins tap k to tap k + 1, and the top one joins tap 31 to vref
+    heights = tap_fractions() + [1.0]
     segments = []
     for index in range(CODES):
-        target = STRING_RESISTANCE * (STEP - 1) * STEP ** (index - CODES)
+        target = STRING_RESISTANCE * (heights[index + 1] - heights[index])
         segments.append((target,) + series_fingers(STEP_WIDTH, STEP_TARGET_LENGTH, target))
-    offset = STRING_RESISTANCE * STEP ** -CODES
+    offset = STRING_RESISTANCE * heights[0]
     return segments, (offset,) + series_fingers(STEP_WIDTH, STEP_TARGET_LENGTH, offset)
 
 
@@ -120,9 +141,10 @@ def check_string(segments, offset):
     for value in steps[:-1]:
         below.append(below[-1] + value)
     total = below[-1] + steps[-1]
-    ratios = [below[k + 1] / below[k] for k in range(CODES - 1)]
-    step_error = max(abs(steps[k] / segments[k][0] - 1) for k in range(CODES))
-    return total, below[0] / total, below[-1] / total, ratios, step_error
+    heights = [value / total for value in below]
+    tap_error = max(abs(height / planned - 1) for height, planned in zip(heights, tap_fractions()))
+    ratios = [heights[k + 1] / heights[k] for k in range(CODES - 1)]
+    return total, heights, ratios, tap_error
 
 
 def plan_divider():
@@ -186,12 +208,14 @@ def replica_lines(divider):
     lines += [mim("xcvx", "vx", "vss", 20.0),
               "* error amplifier",
               "* PMOS input for the 0.57 V common mode, 2.5 uA tail",
+              "* Large devices, because the replica multiplies the offset by 3.4 into Vb,",
+              "* and a line 10 mV high takes 4 % off ga - gb at slow_cold.",
               mos("xerr_tail", "etail", "pbias", "vdd", "vdd", PFET_LVT, (2.0, 2.0)),
-              mos("xerr_ref", "eload", "vx", "etail", "etail", PFET_LVT, (4.0, 2.0)),
-              mos("xerr_sense", "ctl", "rmid", "etail", "etail", PFET_LVT, (4.0, 2.0)),
-              mos("xerr_load", "eload", "eload", "vss", "vss", NFET_LVT, (2.0, 4.0)),
-              mos("xerr_mirror", "ctl", "eload", "vss", "vss", NFET_LVT, (2.0, 4.0)),
-              "* 0.8 pF dominant pole, 86 degrees or more near 0.55 MHz",
+              mos("xerr_ref", "eload", "vx", "etail", "etail", PFET_LVT, ERROR_INPUT),
+              mos("xerr_sense", "ctl", "rmid", "etail", "etail", PFET_LVT, ERROR_INPUT),
+              mos("xerr_load", "eload", "eload", "vss", "vss", NFET_LVT, ERROR_LOAD),
+              mos("xerr_mirror", "ctl", "eload", "vss", "vss", NFET_LVT, ERROR_LOAD),
+              "* 0.8 pF dominant pole, 66 degrees or more near 0.5 MHz",
               mim("xcctl", "ctl", "vss", 20.0)]
     return lines
 
@@ -246,7 +270,7 @@ def code_buffer_lines():
 def string_lines(segments, offset, prefix, top, bottom):
     lines = []
 
-    # Write the top segment and the 4% steps
+    # Write the top segment and the steps
     for index in reversed(range(CODES)):
         target, fingers, length = segments[index]
         upper = top if index == CODES - 1 else f"{prefix}tap{index + 1}"
@@ -333,25 +357,33 @@ def wire_lines():
     return ["* wire loads"] + [f"cw{line}sel {line}sel vss 20f" for line in ("ga", "gb")]
 
 
-# Plan the string
-print("planning the resistor string")
-segments, offset = plan_string()
-total, r_first, r_last, ratios, step_error = check_string(segments, offset)
-print(f"string {total / 1e3:.2f} kohm, taps from {r_first:.4f} to {r_last:.4f} of vref - Vb")
-print(f"step ratio from {min(ratios):.5f} to {max(ratios):.5f}")
-print(f"largest step segment error from the grid = {step_error * 100:.3f} %")
-divider = plan_divider()
-print(f"replica drain at {divider[3] * 1e2:.3f} % of vref - vcm")
+def main():
+    # The netlist goes beside this script unless a path is given
+    output = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).resolve().parent / "tune_gen.spice"
 
-# Assemble the netlist
-print("writing the generated netlist")
-body = ["* Tuning voltage generator",
-        "* Generated by cells/gen_tune_gen.py",
-        ".subckt tune_gen vref vcm code4 code3 code2 code1 code0 ga gb ib vdd vss"]
-for part in (bias_lines(), replica_lines(divider), buffer_lines(), code_buffer_lines(),
-             ga_lines(segments, offset), twin_lines(segments, offset), isolation_lines(),
-             decap_lines(), wire_lines()):
-    body += part
-body.append(".ends tune_gen")
-OUTPUT.write_text("\n".join(body) + "\n")
-print(f"wrote {OUTPUT} with {sum(1 for line in body if line.startswith('x'))} devices")
+    # Plan the string
+    print("planning the resistor string")
+    segments, offset = plan_string()
+    total, heights, ratios, tap_error = check_string(segments, offset)
+    print(f"string {total / 1e3:.2f} kohm, taps from {heights[0]:.4f} to {heights[-1]:.4f} of vref - Vb")
+    print(f"ga - gb step ratio from {min(ratios):.5f} to {max(ratios):.5f}")
+    print(f"largest tap error from the plan = {tap_error * 100:.3f} %")
+    divider = plan_divider()
+    print(f"replica drain at {divider[3] * 1e2:.3f} % of vref - vcm")
+
+    # Assemble the netlist
+    print("writing the generated netlist")
+    body = ["* Tuning voltage generator",
+            "* Generated by cells/gen_tune_gen.py",
+            ".subckt tune_gen vref vcm code4 code3 code2 code1 code0 ga gb ib vdd vss"]
+    for part in (bias_lines(), replica_lines(divider), buffer_lines(), code_buffer_lines(),
+                 ga_lines(segments, offset), twin_lines(segments, offset), isolation_lines(),
+                 decap_lines(), wire_lines()):
+        body += part
+    body.append(".ends tune_gen")
+    output.write_text("\n".join(body) + "\n")
+    print(f"wrote {output} with {sum(1 for line in body if line.startswith('x'))} devices")
+
+
+if __name__ == "__main__":
+    main()

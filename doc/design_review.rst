@@ -23,10 +23,10 @@ Findings of the first review
      - The pair's even-order terms do not cancel exactly, and at slow_cold
        the kit's Vdsat leaves the b device 13 to 18 mV at the 155 mV peak.
      - breaks thd
-     - gb comes from an nfet_01v8_lvt replica at vcm + Vt + 0.23 V, the
-       pair's HD2 null, so the b device clears the triode edge at every
-       corner. The pair alone gives -43.7 to -41.0 dBc at the five crossings of
-       process and temperature.
+     - gb comes from an nfet_01v8_lvt replica at vcm + Vt + 0.21 V, about
+       20 mV under the pair's HD2 null at tt, so the b device clears the
+       triode edge by 27 mV or more at every crossing. The pair alone gives
+       -42.9 to -38.4 dBc at the five crossings of process and temperature.
      - ``pair`` and ``pair_crossings`` blocks; thd rows at every corner.
    * - DR-2
      - Noise budgeted at tt, not fast_hot, and a class-AB common-gate input
@@ -96,8 +96,8 @@ Findings of the first review
      - A PMOS diffusion on vref forward-biases while vdd is low.
      - breaks the vref limit
      - The top tap is one segment below vref and the switch wells sit on
-       vref. With vref applied first it peaks at 56 uA at tt, over
-       the 20 uA planned.
+       vref. With vref applied first it peaks at 50 uA at tt (tune_gen
+       block), over the 20 uA planned.
      - The start-up bench prints the peak vref current for both ramps.
    * - DR-12
      - Drift and code needs were quoted from guesses; the crossings land
@@ -160,7 +160,8 @@ Cases of the second review
    * - 4
      - With the budgeted kappa, hot parts cannot be tuned to 4 MHz.
      - Held with the tracking gate line. The crossings trim to codes
-       11 to 26, inside the 0 to 31 range.
+       14 to 27 on the schematic, and 30 mismatch samples at slow_cold to
+       codes 24 to 30 on the extracted core, inside the 0 to 31 range.
      - ``make crossings`` prints the code reached at every crossing.
 
 Findings of the review of the first cut
@@ -185,7 +186,7 @@ run listed in the page Measurements.
      - The fixed Vb gives kappa of 5 to 7, so the pairs' common current sets
        the noise (909 uVrms) and the supply current (2.83 mA).
      - breaks noise, supply_current
-     - gb now comes from an nfet_01v8_lvt replica at vcm + Vt + 0.23 V,
+     - gb now comes from an nfet_01v8_lvt replica at vcm + Vt + 0.21 V,
        and the string runs from vref down to gb. Supply current is
        1.82 mA. Noise is 365, 269 and 453 uVrms at
        tt, slow_cold and fast_hot, still over 300 uVrms (see FC-2).
@@ -328,8 +329,25 @@ Findings of the review of the revised plan
      - A string hung from a current source leaves saturation at slow_cold.
      - erodes corner and psrr
      - The string runs from vref down to gb, with the top tap one segment
-       below vref. The step ratio is 1.04 within 0.003 % at every corner.
+       below vref. Its steps grow from 4.35 to 5.41 % of ga - gb, so that
+       the corner steps by about 4 % (section Faults found later).
      - ``tune_gen`` block prints the dV(k) ratios and the vref current.
+
+Faults found later
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 34 30
+
+   * - Failing case
+     - Fix
+     - Test or run
+   * - Trim missed slow_cold mismatch samples: 3.1 to 3.3 % steps, and a
+       replica offset multiplied 3.4 times into Vb.
+     - Taps spaced for 4 % corner steps, larger error amplifier, Vb 13 mV
+       lower.
+     - Row corner_mismatch_slow_cold; ac bench prints step_pct.
 
 Planned faults dropped
 ----------------------

@@ -82,8 +82,8 @@ the schematic with netgen, extracts it with capacitance only and runs the
 core's own bench, benches/wave_core.sp. That bench drives the core alone
 through its neighbours' impedances: vin through 50 ohm, vcm through
 100 ohm, each bias input from 10 uA with 9.6 Mohm and 35 fF, and the gate
-lines from the voltages of the tt trim (code 18 on the schematic) through
-41 kohm and 40 pF. y3 carries the output buffer's 230 fF and 20 fF of
+lines from fixed voltages near the tt trim (ga 1.3548 V, gb 1.1563 V)
+through 41 kohm and 40 pF. y3 carries the output buffer's 230 fF and 20 fF of
 wire. The gate lines stay at those voltages at every corner, so the row
 shows the core's own spread.
 
@@ -188,10 +188,12 @@ summers' phase margin under doc/failures).
 Schematic against extracted core
 --------------------------------
 
-The table sets each row of the filter on the schematic of this revision
-against the same row with the core extracted. Both come from
+The table sets each row of the filter on the schematic of the revision
+that drew the core against the same row with the core extracted, before
+the string's taps were spaced for steps of the corner (page Measurements,
+section Trim range). Both come from
 ``signoff run signoff/shelf_ladder.toml``: the extracted column from the
-project as it is, the schematic column from a copy of it with the core's
+project as it then was, the schematic column from a copy of it with the core's
 layout key taken out, so that signoff simulates cells/wave_core.spice and
 the cells under it. bias, tune_gen and out_buffer are schematics in both.
 Each bench searches its own code, so a row moves with the code it chose as

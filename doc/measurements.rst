@@ -1,12 +1,14 @@
 Measurements
 ============
 
-Every figure on this page comes from the schematic of the revision before
+Most figures on this page come from the schematic of the revision before
 the core was drawn: every block as transistors with junction areas and
 estimated wire loads, the summers' Miller capacitor at 20 um and the pairs
-without their dummy fingers. The page Layout gives the rows of the present
-revision on its schematic and on its extracted core. Three runs made the
-figures below.
+without their dummy fingers. The section Trim range, the tables of the pair
+at the crossings and of tune_gen, and the section Crossings come from the
+present revision, as each says. The page Layout gives the rows of the
+revision that drew the core on its schematic and on its extracted core.
+These runs made the figures below.
 
 * The sign-off run, ``signoff run signoff/shelf_ladder.toml``, gives the
   rows of the specification at tt, slow_cold and fast_hot and the mismatch
@@ -24,8 +26,9 @@ How the filter behaves
 ----------------------
 
 The filter tunes to 4 MHz at every corner and crossing with a replica-set
-gate line, so the pairs' kappa stays between 2.6 and 4.3 and the untrimmed
-corner spreads only from 3.19 to 4.59 MHz. Supply current, passband gain,
+gate line, so the pairs' kappa stays between 2.5 and 4.1 and the corner at
+code 18 spreads only from 2.84 to 4.60 MHz over the crossings (crossing run
+of the present revision). Supply current, passband gain,
 corner and both stability rows are met at every corner.
 
 The open rows come from the OTRA. Its common-gate inputs run at 41 uA in
@@ -283,7 +286,7 @@ The ``linear_pairs`` block replaces each pair with one 5 kohm resistor into
 its a input, so each OTRA input stage sees only the difference current and
 its inputs lose their balance. The filter then gives -8.0, -9.6 and -13.4
 dBc at tt, slow_cold and fast_hot, worse than with the real pairs. One pair
-alone gives -43.7 to -41.0 dBc (table below), so the OTRAs set most of the
+alone gives -42.9 to -38.4 dBc (table below), so the OTRAs set most of the
 filter's distortion. From the ``dummies`` block, removing one dummy pair at
 a time gives the THD and HD2 in this table at tt.
 
@@ -316,7 +319,9 @@ a time gives the THD and HD2 in this table at tt.
      - -37.6
 
 One pair with its drains held at vcm, driven at 155 mV and 1 MHz, from the
-``pair_crossings`` block at the five crossings of process and temperature:
+``pair_crossings`` block at the five crossings of process and temperature,
+with Vb at vcm + Vt + 0.214 V as tune_gen sets it at tt, in the block run of
+the present revision:
 
 .. list-table::
    :header-rows: 1
@@ -330,42 +335,46 @@ One pair with its drains held at vcm, driven at 155 mV and 1 MHz, from the
      - least triode margin, mV
    * - tt_27
      - 0.430
-     - 3.17
-     - -43.7
-     - -62.4
+     - 3.00
+     - -42.2
+     - -50.3
      - 0.235
-     - 48
+     - 35
    * - ss_cold
      - 0.505
-     - 4.31
-     - -42.0
-     - -53.2
+     - 4.05
+     - -39.8
+     - -45.0
      - 0.244
-     - 40
+     - 27
    * - ff_hot
      - 0.362
-     - 2.60
-     - -43.1
-     - -51.4
+     - 2.48
+     - -42.9
+     - -60.1
      - 0.208
-     - 52
+     - 40
    * - ss_hot
      - 0.400
-     - 2.58
-     - -42.1
-     - -47.3
+     - 2.46
+     - -42.3
+     - -52.0
      - 0.196
-     - 52
+     - 40
    * - ff_cold
      - 0.467
-     - 4.34
-     - -41.0
-     - -45.6
+     - 4.08
+     - -38.4
+     - -41.2
      - 0.264
-     - 40
+     - 27
 
 Tuning, bias and buffer
 -----------------------
+
+The tune_gen rows come from the block run of the present revision
+(``make blocks`` with the tune_gen block at the three corners); the bias
+and output buffer rows from the block run named above.
 
 .. list-table::
    :header-rows: 1
@@ -375,56 +384,60 @@ Tuning, bias and buffer
      - slow_cold
      - fast_hot
    * - gb replica Vov, V
-     - 0.229
-     - 0.233
-     - 0.229
+     - 0.216
+     - 0.221
+     - 0.215
    * - pair b device Vov, V
-     - 0.227
-     - 0.234
-     - 0.226
+     - 0.214
+     - 0.222
+     - 0.211
    * - dV at code 0, mV
-     - 97.7
-     - 74.3
-     - 117.4
+     - 79.0
+     - 60.6
+     - 94.6
    * - dV at code 31, mV
-     - 329.5
-     - 250.7
-     - 396.1
-   * - least step ratio
-     - 1.040
-     - 1.040
-     - 1.040
-   * - largest step ratio
-     - 1.040
-     - 1.040
-     - 1.040
+     - 332.8
+     - 255.3
+     - 398.4
+   * - least step ratio of dV
+     - 1.0435
+     - 1.0435
+     - 1.0435
+   * - largest step ratio of dV
+     - 1.0541
+     - 1.0542
+     - 1.0541
    * - vref current, uA
-     - 5.8
-     - 4.2
-     - 7.6
+     - 5.9
+     - 4.3
+     - 7.8
    * - vref peak, 1 us ramp, code 31, uA
-     - 52.9
-     - 54.5
-     - 54.7
+     - 48.8
+     - 48.5
+     - 52.0
    * - vref peak, vref before vdd, uA
-     - 55.9
-     - 43.5
-     - 64.4
+     - 50.2
+     - 36.9
+     - 59.9
    * - gate lines settled after power-up, code 0, us
-     - 14.8
-     - 20.1
-     - 9.7
+     - 14.1
+     - 19.2
+     - 9.2
    * - ga and gb impedance mismatch at 1 MHz, code 0, %
-     - 2.7
-     - 3.3
-     - 2.0
+     - 2.8
+     - 3.4
+     - 2.2
    * - ga and gb impedance mismatch at 1 MHz, code 31, %
-     - 3.9
-     - 3.2
-     - 5.4
+     - 3.4
+     - 2.9
+     - 4.9
    * - gb buffer phase margin, deg
      - 71
-     - 76
+     - 77
+     - 67
+   * - replica loop phase margin (stability bench of the sign-off run), deg
+     - 74
+     - 80
      - 67
    * - bias output, uA
      - 9.81
@@ -451,11 +464,55 @@ Tuning, bias and buffer
      - 31.1
      - 34.7
 
+Trim range
+----------
+
+Each pair works into an OTRA input of about 1 kohm, so the corner follows a
+tap's height r above gb only as r / (1 + beta r), with beta from 0.36 at
+fast_hot to 0.48 at slow_cold. cells/gen_tune_gen.py spaces the taps for
+beta = 0.378, so that each code moves the corner, rather than ga - gb, by
+about 4 %. The datasheet gives the corner at both ends of the code range and
+the least and largest step at each corner. The design-failure note "Trim
+range short of the slow_cold mismatch spread" tells how the range was
+found.
+
+The trim of each fixed-seed mismatch sample on the extracted core, from
+``signoff sim signoff/shelf_ladder.toml ac --corner slow_cold --samples 30``
+and the same with ``--at temp=85 --samples 10`` (ss, 1.62 V, 85 C, res and
+cap high). The sign-off run holds samples 1 to 10 at slow_cold as the row
+corner_mismatch_slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - nominal code
+     - nominal corner, MHz
+     - samples
+     - codes
+     - corners, MHz
+     - corner at code 18, MHz
+   * - slow_cold
+     - 28
+     - 3.95
+     - 30
+     - 24 to 30
+     - 3.94 to 4.07
+     - 2.52 to 3.18
+   * - ss, 1.62 V, 85 C
+     - 29
+     - 4.00
+     - 10
+     - 28 to 30
+     - 3.94 to 4.07
+     - 2.60 to 2.73
+
 Crossings
 ---------
 
 The trim search at each crossing of the specification's ranges, from the
-crossing run.
+crossing run of the present revision (``make crossings``, one process per
+crossing, every block on its schematic).
 
 .. list-table::
    :header-rows: 1
@@ -470,65 +527,65 @@ crossing run.
      - vref peak, uA
      - least OTRA margin, mV
    * - ss_cold_high_supply
-     - 24
-     - 4.02
-     - 3.37
-     - 4.31
-     - -42.0
+     - 25
+     - 3.98
+     - 3.08
+     - 4.05
+     - -39.8
      - 748
-     - 52
-     - -58 (xotra.xcm_nsub)
-   * - ff_hot_low_supply
-     - 14
-     - 3.96
-     - 4.51
-     - 2.60
-     - -43.1
-     - 887
-     - 54
-     - -89 (xotra.xcm_nsub)
-   * - ff_passives_high
-     - 23
-     - 3.98
-     - 3.44
-     - 3.18
-     - -43.6
-     - 832
      - 48
-     - -76 (xotra.xcm_nsub)
-   * - ss_passives_low
-     - 14
-     - 4.04
-     - 4.60
-     - 3.15
-     - -43.6
-     - 798
-     - 59
-     - -86 (xotra.xcm_nsub)
-   * - ss_hot_cap_high
-     - 26
-     - 3.98
+     - -56 (xotra.xcm_nsub)
+   * - ff_hot_low_supply
+     - 17
+     - 3.94
+     - 4.10
+     - 2.48
+     - -42.9
+     - 887
+     - 50
+     - -87 (xotra.xcm_nsub)
+   * - ff_passives_high
+     - 25
+     - 4.02
      - 3.13
-     - 2.58
-     - -42.1
-     - 972
-     - 47
-     - -92 (xotra.xcm_nsub)
-   * - ff_cold_cap_low
-     - 11
-     - 4.04
-     - 5.04
-     - 4.34
-     - -41.0
-     - 688
-     - 60
-     - -85 (xotra.xmir_out)
-   * - ss_cold_cap_low
-     - 14
+     - 3.01
+     - -41.7
+     - 833
+     - 44
+     - -73 (xotra.xcm_nsub)
+   * - ss_passives_low
+     - 17
+     - 4.03
+     - 4.21
+     - 2.99
+     - -42.4
+     - 798
+     - 54
+     - -84 (xotra.xcm_nsub)
+   * - ss_hot_cap_high
+     - 27
      - 3.98
-     - 4.53
-     - 4.31
-     - -42.0
-     - 684
-     - 65
-     - -90 (xotra.xmir_out)
+     - 2.84
+     - 2.46
+     - -42.3
+     - 972
+     - 43
+     - -89 (xotra.xcm_nsub)
+   * - ff_cold_cap_low
+     - 14
+     - 3.97
+     - 4.60
+     - 4.08
+     - -38.4
+     - 688
+     - 56
+     - -79 (xotra.xmir_out)
+   * - ss_cold_cap_low
+     - 17
+     - 4.00
+     - 4.15
+     - 4.05
+     - -39.8
+     - 686
+     - 59
+     - -85 (xotra.xmir_out)

@@ -114,12 +114,12 @@ Agreement
 
 The datasheet's tables (page Datasheet, section Model against transistors)
 set the model beside the transistors at each corner, from the sign-off run
-that the datasheet names. In that run the model's corner lies within 1.91 %
-of the transistors' at tt, 0.63 % at slow_cold and 0.12 % at fast_hot, on
+that the datasheet names. In that run the model's corner lies within 1.44 %
+of the transistors' at tt, 0.38 % at slow_cold and 0.22 % at fast_hot, on
 the extracted core. On the schematic the same bench gave 0.39 % at tt and
 0.16 % at slow_cold (development runs at codes 19 and 29). The model's gain
-lies 0.05 to 0.21 dB below the transistors', its attenuation within 0.05 dB
-at tt and slow_cold and 0.66 dB low at fast_hot, and its noise 2.6 to 3.1 %
+lies 0.05 to 0.21 dB below the transistors', its attenuation within 0.08 dB
+at tt and slow_cold and 0.67 dB low at fast_hot, and its noise 2.8 to 3.2 %
 above the noise row's.
 
 How the model got there is told in the design-failure notes "Model: OTRAs
@@ -132,19 +132,22 @@ The model's account of the limits
 * Corner and gain: the pairs' common current, about three times the
   difference current, enters both inputs of every OTRA. The n path's match
   e (-0.15 to -0.47 %) and its lead tau_m (about 2 ns, near 3 degrees at
-  4 MHz) act on that common current. At tt M(s) lowers the corner by 20 %
-  and the input impedance by 36 %, which the integrating capacitors' sizing
-  and the trim take up, and M(s) adds 0.58 dB to the passband gain while
-  the input impedance takes 0.38 dB away (error budget, model).
-* THD: the pairs' curvature through ideal OTRAs gives -56 dBc at 150 mV
-  (model, tt), and their odd-order part through the real OTRAs -40 dBc.
+  4 MHz) act on that common current. At tt M(s) lowers the corner by 19 %
+  and the input impedance by 35 %, which the integrating capacitors' sizing
+  and the trim take up, and M(s) adds 0.57 dB to the passband gain while
+  the input impedance takes 0.36 dB away (error budget, model). The input
+  impedance also makes the corner follow a tap's height only in part,
+  which the string's spacing takes up (page Measurements, section Trim
+  range).
+* THD: the pairs' curvature through ideal OTRAs gives -54 dBc at 150 mV
+  (model, tt), and their odd-order part through the real OTRAs -39 dBc.
   The model's THD of -30 dBc at tt is the pairs' even-order common current
   that the real OTRAs pass through M(s) and their input impedance. The
-  transistors' THD row is -32.2, -22.6 and -33.0 dBc; at slow_cold the 10
+  transistors' THD row is -33.1, -23.1 and -32.2 dBc; at slow_cold the 10
   dB beyond the model is the OTRAs' own distortion, where the mirror leaves
   saturation at the peaks (page Measurements).
-* Noise: the OTRAs' input voltage and current noise give 238 and 187
-  uVrms at tt against the pairs' 164 (model): the OTRA sources, not the
+* Noise: the OTRAs' input voltage and current noise give 236 and 193
+  uVrms at tt against the pairs' 167 (model): the OTRA sources, not the
   pairs, hold the row above 300 uVrms.
 
 The planted fault

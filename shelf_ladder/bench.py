@@ -71,9 +71,11 @@ def bench_ac(run, corner):
     say("atten_db", passband - measure.gain_db(frequency, gain, STOP_HZ))
     say("f3db_untrimmed_mhz", corner_hz(run, DEFAULT_CODE) / 1e6)
 
-    # Mean step of the corner over the whole code range
-    ends = [result.tried[code] if code in result.tried else corner_hz(run, code) for code in (0, trim.LAST_CODE)]
-    say("step_pct", measure.mean_step_pct(ends[0], ends[1], trim.LAST_CODE))
+    # Mean step of the corner over the whole code range, at the nominal corners;
+    # a mismatch sample's rows need only its trimmed corner
+    if corner.seed == 0:
+        ends = [result.tried[code] if code in result.tried else corner_hz(run, code) for code in (0, trim.LAST_CODE)]
+        say("step_pct", measure.mean_step_pct(ends[0], ends[1], trim.LAST_CODE))
 
 
 def bench_drift(run, corner):

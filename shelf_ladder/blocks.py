@@ -5,6 +5,7 @@ headers from the kit, in the form that signoff gives its benches.
 """
 
 import argparse
+import importlib.util
 import os
 import re
 import sys
@@ -56,11 +57,11 @@ PAIR_CROSSINGS = {
 # Pair design point: Vb - vcm - Vt of the b device, nominal G, THD swing
 VCM = 0.5
 PAIR_VT_TT = 0.427
-VOV_B = 0.231
+VOV_B = 0.214
 PAIR_G = 200e-6
 PAIR_K_GUESS = 9.8e-4
 PAIR_PEAK = 0.155
-TT_CODE = 19
+TT_CODE = 22
 
 
 def header_text(condition, seed=1, mismatch=False):
@@ -110,10 +111,18 @@ def say(condition, name, value, unit=""):
 
 # Pair linearity and matching
 
+def tap_fractions():
+    """The string's tap heights above gb, as fractions of vref - gb, from its generator."""
+    spec = importlib.util.spec_from_file_location("gen_tune_gen", spice.CELLS / "gen_tune_gen.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    return generator.tap_fractions()
+
+
 def gate_voltages(code=bench.DEFAULT_CODE, vref=1.5):
     """Nominal gate-line voltages of the tuning generator at one code (tt, 27 C)."""
     vb = VCM + PAIR_VT_TT + VOV_B
-    return vb + (vref - vb) * 1.04 ** (code - 32), vb
+    return vb + (vref - vb) * tap_fractions()[code], vb
 
 
 def saturation_margins(plot, triode=False):

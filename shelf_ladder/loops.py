@@ -56,6 +56,9 @@ OTRA_LOOPS = list(OUTPUT_LOOPS)
 
 GATE_LOOPS = {
     "gb_buffer": GateLoop("tune_gen", "shelf_ladder", "xtune", "xdut.xtune", "xbuf_fb", "gbbuf"),
+    # broken at the small gate that ctl drives, not at the error amplifier's large
+    # input gate, whose capacitance would carry the injection back to rmid
+    "replica": GateLoop("tune_gen", "shelf_ladder", "xtune", "xdut.xtune", "xrep_set", "ctl"),
 }
 
 
@@ -147,25 +150,29 @@ def write_cells(run):
         ".ends shelf_ladder",
         "vinj_buffer buffer_fb vout dc 0 ac {av_buffer}\niinj_buffer 0 vout dc 0 ac {ai_buffer}\n.ends shelf_ladder")
 
-    # gate breaks in renamed copies of leaf cells
-    copies = []
+    # gate breaks in a renamed copy of each looped instance's leaf cell
+    instances = {}
     for name, loop in GATE_LOOPS.items():
-        leaf = (spice.CELLS / f"{loop.block}.spice").read_text()
-        renamed = f"{loop.block}_{name}"
-        leaf = re.sub(rf"^\.subckt\s+{loop.block}\b", f".subckt {renamed}", leaf, flags=re.M)
-        leaf = re.sub(rf"^\.ends\s+{loop.block}\b", f".ends {renamed}", leaf, flags=re.M)
-        pattern = re.compile(rf"^({loop.device}\s+\S+\s+){loop.gate}(\s)", re.M)
-        leaf, count = pattern.subn(rf"\g<1>{loop.gate}_fb\g<2>", leaf)
-        if count != 1:
-            raise spice.SimulationError(f"cannot find the gate of {loop.device} in {loop.block}")
-        leaf = leaf.replace(f".ends {renamed}", f"vinj_{name} {loop.gate}_fb {loop.gate} dc 0 ac {{av_{name}}}\n"
-                            f".ends {renamed}")
+        instances.setdefault((loop.block, loop.owner, loop.instance), []).append((name, loop))
+    copies = []
+    for (block, owner, instance), gates in instances.items():
+        leaf = (spice.CELLS / f"{block}.spice").read_text()
+        renamed = f"{block}_{instance}_probed"
+        leaf = re.sub(rf"^\.subckt\s+{block}\b", f".subckt {renamed}", leaf, flags=re.M)
+        leaf = re.sub(rf"^\.ends\s+{block}\b", f".ends {renamed}", leaf, flags=re.M)
+        for name, loop in gates:
+            pattern = re.compile(rf"^({loop.device}\s+\S+\s+){loop.gate}(\s)", re.M)
+            leaf, count = pattern.subn(rf"\g<1>{loop.gate}_fb\g<2>", leaf)
+            if count != 1:
+                raise spice.SimulationError(f"cannot find the gate of {loop.device} in {block}")
+            leaf = leaf.replace(f".ends {renamed}", f"vinj_{name} {loop.gate}_fb {loop.gate} dc 0 ac {{av_{name}}}\n"
+                                f".ends {renamed}")
         copies.append(leaf)
-        pattern = re.compile(rf"^({loop.instance}\s.*\s){loop.block}(\s*.*)$", re.M)
-        text, count = pattern.subn(rf"\g<1>{renamed}\g<2>", texts[loop.owner])
+        pattern = re.compile(rf"^({instance}\s.*\s){block}(\s*)$", re.M)
+        text, count = pattern.subn(rf"\g<1>{renamed}\g<2>", texts[owner])
         if count != 1:
-            raise spice.SimulationError(f"cannot find {loop.instance} in {loop.owner}")
-        texts[loop.owner] = text
+            raise spice.SimulationError(f"cannot find {instance} in {owner}")
+        texts[owner] = text
 
     lines = [(folder / "design.spice").read_text().splitlines()[0]]
     for index, text in enumerate(copies):

@@ -26,7 +26,7 @@ def test_missing_header_fails(tmp_path):
 
 
 def test_probed_cells_break_every_loop(tmp_path):
-    print("probes at the seven OTRA outputs, the buffer's feedback and the gb buffer's gate")
+    print("probes at the seven OTRA outputs, the buffer's feedback and the gates of tune_gen's two loops")
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     netlist = tmp_path / "cells.spice"
@@ -40,13 +40,17 @@ def test_probed_cells_break_every_loop(tmp_path):
         assert f"vinj_{name} {loop.port} {loop.port}_drv" in text
     top = (run.folder / "probed_shelf_ladder.spice").read_text()
     assert "xbuffer y3 buffer_fb vout" in top
-    assert "tune_gen_gb_buffer" in top
+    assert "tune_gen_xtune_probed" in top
     copy = (run.folder / "looped_0.spice").read_text()
-    assert copy.count(".subckt tune_gen_gb_buffer") == 1
+    assert copy.count(".subckt tune_gen_xtune_probed") == 1
     assert "vinj_gb_buffer gbbuf_fb gbbuf" in copy
+    assert "vinj_replica ctl_fb ctl" in copy
+    source = next(line for line in copy.splitlines() if line.startswith("xrep_set "))
+    assert source.split()[2] == "ctl_fb"
+    assert not (run.folder / "looped_1.spice").exists()
     deck = loops.deck(run.folder / "cells_probed.spice")
     assert deck.count("ac dec 20 1e4 3e9") == 2 * 8
-    assert deck.count("ac dec 20 1e4 1e9") == 1
+    assert deck.count("ac dec 20 1e4 1e9") == 2
 
 
 def extracted_run(tmp_path, netlist_text):
