@@ -175,8 +175,9 @@ def write_tables(values, status, budgets, models, label, path):
         cells = row_cells(values, row)
         rows.append([name, limit, unit] + cells + [status.get(row, "not judged")])
     parts.append(table(["row", "limit", "unit", "min", "typ", "max", "by corner", "mismatch", "status"], rows))
-    parts.append("\nA missed row stands in signoff/pending with its cause. model_gain is the project's own row: "
-                 "the model's passband gain held to the specification's gain limit.\n")
+    parts.append("\nA missed row stands in signoff/pending with its cause. model_gain and corner_mismatch_slow_cold "
+                 "are the project's own rows: the model's passband gain held to the specification's gain limit, "
+                 "and the trimmed corner of each mismatch sample at slow_cold held to the corner's window.\n")
     parts.append("\nReport rows\n" + "~" * 11 + "\n\n")
     rows = [[name, unit] + row_cells(values, row)[:4] for row, name, unit in REPORTS]
     parts.append(table(["row", "unit", "min", "typ", "max", "by corner"], rows))
