@@ -286,9 +286,10 @@ run listed in the page Measurements.
    * - FC-13
      - vcm took 5 uA through the dummy pairs and vref peaked at 52 uA.
      - port limits
-     - vref takes 5.8 uA steady and peaks at 30.5 uA on the
-       1 us ramp, over the 20 uA planned. vcm takes 12.6 uA at tt, mostly
-       the OTRAs' replica and cascode bias that return through it.
+     - With the core extracted, vref takes 6.0 uA steady and peaks at
+       27.7 uA on the 1 us ramp at tt, over the 20 uA planned. vcm takes
+       10.3 uA at tt, mostly the OTRAs' replica and cascode bias that return
+       through it.
      - ``idd`` bench prints both, ``startup`` bench the vref peak.
 
 Findings of the review of the revised plan

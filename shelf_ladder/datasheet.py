@@ -45,7 +45,7 @@ ROWS = [
     ("function", "function margin", ">= 0 dB", "dB"),
     ("otra_stability", "least OTRA phase margin", ">= 50 degrees", "deg"),
     ("buffer_stability", "buffer phase margin", ">= 60 degrees", "deg"),
-    ("startup", "start-up, 1 us and 1 ms ramps", "<= 20 us", "us"),
+    ("startup", "bias start-up (current within 5 %), 1 us and 1 ms ramps", "<= 20 us", "us"),
     ("model_agreement", "model corner against the transistors'", "<= 3 %", "%"),
     ("model_gain", "model passband gain", "0 +- 0.5 dB", "dB"),
     ("corner_mismatch_slow_cold", "-3 dB corner, trimmed, mismatch at slow_cold", "3.8 to 4.2 MHz", "MHz"),
@@ -177,7 +177,11 @@ def write_tables(values, status, budgets, models, label, path):
     parts.append(table(["row", "limit", "unit", "min", "typ", "max", "by corner", "mismatch", "status"], rows))
     parts.append("\nA missed row stands in signoff/pending with its cause. model_gain and corner_mismatch_slow_cold "
                  "are the project's own rows: the model's passband gain held to the specification's gain limit, "
-                 "and the trimmed corner of each mismatch sample at slow_cold held to the corner's window.\n")
+                 "and the trimmed corner of each mismatch sample at slow_cold held to the corner's window. "
+                 "The start-up row times the bias block's output current to within 5 % of its final value, on "
+                 "the bias block with tune_gen and diode loads. The decoupled gate lines, and with them the "
+                 "corner, take up to 20 us after the supply ramp to settle, so the function bench measures from "
+                 "26 us.\n")
     parts.append("\nReport rows\n" + "~" * 11 + "\n\n")
     rows = [[name, unit] + row_cells(values, row)[:4] for row, name, unit in REPORTS]
     parts.append(table(["row", "unit", "min", "typ", "max", "by corner"], rows))

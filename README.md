@@ -36,8 +36,8 @@ The core, the three wave sections with their seven OTRAs, 26 MOS-C pairs and cap
 |---|---|---|
 | vin | input | signal centred at vcm; it feeds the pairs of the first section |
 | vout | output | filtered signal centred at vcm, into 2 pF in parallel with 10 kohm |
-| vcm | input | 0.5 V signal common mode; takes 12.6 uA at tt (idd bench), mostly the OTRAs' input bias |
-| vref | input | 1.5 V tuning reference; takes 5.8 uA at tt and up to 30.5 uA during a 1 us supply ramp (idd bench); must rise with or after vdd |
+| vcm | input | 0.5 V signal common mode; takes 10.3 uA at tt with the core extracted (idd bench of the sign-off run), mostly the OTRAs' input bias |
+| vref | input | 1.5 V tuning reference; takes 6.0 uA at tt and peaks at 27.7 uA at tt during a 1 us supply ramp (idd bench of the sign-off run, core extracted); on the same ramp the start-up bench (bias block with tune_gen) gives 20.7 uA at slow_cold and 23.7 uA at fast_hot, and the tune_gen block reaches 43 to 59 uA at the crossings (signoff/pending); must rise with or after vdd |
 | code4..code0 | input | tuning code, 1.8 V CMOS, code4 the most significant bit; each step moves the corner by about 4 % (3.8 % on average at tt) |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 
@@ -62,11 +62,13 @@ Every row below is the sign-off run of this revision, `signoff run signoff/shelf
 | supply current, idle | <= 2 mA | 1.81 | tt only | tt only |  | met |
 | least OTRA loop phase margin | >= 50 deg | 61.2 | 73.9 | 50.6 |  | met |
 | output buffer phase margin | >= 60 deg | 73.8 | 80.1 | 67.7 |  | met |
-| start-up, worst of 1 us and 1 ms ramps | <= 20 us | 1.76 | 2.42 | 0.94 |  | met |
+| bias start-up (current within 5 %), worst of 1 us and 1 ms ramps | <= 20 us | 1.76 | 2.42 | 0.94 |  | met |
 | THD at tt (stretch) | <= -50 dBc | -33.1 | | | | missed |
 | untrimmed output offset, sigma (stretch) | <= 3 mV | | | | 19.7 (30 samples at tt) | missed |
 | model corner against the transistors' | <= 3 % | 1.44 | 0.38 | 0.22 |  | met |
 | model passband gain (the project's row) | -0.5 to 0.5 dB | 0.18 | -0.02 | -0.14 |  | met |
+
+The start-up row times the bias block's output current to within 5 % of its final value, on the bias block with tune_gen and diode loads. The decoupled gate lines, and with them the corner, take up to 20 us after the supply ramp to settle (tune_gen block, page Measurements), so the function bench measures from 26 us.
 
 The model rows come from the bench `model`: at each corner it chooses the code on the whole filter, simulates the gate lines, one pair, each of the seven OTRAs with its loads in place and the drawn core's wiring on its inner nets, the MIM capacitors and the output buffer, fits the model, and compares. The row model_gain is the project's own: the model's passband gain held to the specification's gain limit, through which the model's planted fault is caught. The page Error and noise model (doc/model.rst) gives the equations, the blocks and the model's account of the open rows; the datasheet gives the error budget.
 
